@@ -1,0 +1,108 @@
+// haapulsewidth model runs
+`timescale 1ns/1fs
+
+module hpw_model_run;
+    logic       clk = 1'b0, rst_n = 1'b0, enable = 1'b0, ack = 1'b0, avalanche = 1'b0;
+    real        vex = 0.0;
+    logic       arm, awake, ready, en;
+    logic [9:0] code;
+
+    real  hold = 0.5;           // ns the SPAD conducts
+    real  values [$];
+    int   hits [1024];
+    int   conversions = 0;
+    real  en_rise = 0, en_width = 0;
+
+    hpw_model dut (.*);
+
+    always #10 clk = ~clk;
+
+    always @(posedge en) en_rise = $realtime;
+    always @(negedge en) en_width = $realtime - en_rise;
+
+    // Excess bias that gives an EN width, from the model's own parameters
+    function automatic real vex_for_width(real width);
+        real above;
+        above = width;
+        repeat (4) above = width + dut.comparator.rise - dut.comparator.fall_delay(above);
+        return dut.comparator.vref + dut.quench.slope * (above - hold);
+    endfunction
+
+    // Read a comma-separated list of numbers
+    function automatic void read_list(string text);
+        int first;
+        real value;
+        first = 0;
+        for (int i = 0; i <= text.len(); i++) begin
+            if (i == text.len() || text[i] == ",") begin
+                if ($sscanf(text.substr(first, i - 1), "%f", value) != 1) begin
+                    $display("error: '%s' is not a list of numbers", text);
+                    $finish(1);
+                end
+                values.push_back(value);
+                first = i + 1;
+            end
+        end
+    endfunction
+
+    // Convert one avalanche at an excess bias
+    task automatic convert(real bias, output int result);
+        wait (arm);
+        #2 vex = bias;
+        avalanche = 1'b1;
+        #(hold) avalanche = 1'b0;
+        fork : result_or_timeout
+            wait (ready);
+            begin
+                #2000;
+                $display("error: no result for an excess bias of %.4f V", bias);
+                $finish(1);
+            end
+        join_any
+        disable result_or_timeout;
+        result = code;
+        conversions++;
+        @(posedge clk) #1 ack = 1'b1;
+        wait (!arm && !ready);
+        @(posedge clk) #1 ack = 1'b0;
+    endtask
+
+    initial begin
+        string list;
+        real from, to, step;
+        int result;
+
+        #0.001 rst_n = 1'b0;
+        #40 rst_n = 1'b1;
+        enable = 1'b1;
+
+        if ($value$plusargs("vex=%s", list)) begin
+            read_list(list);
+            foreach (values[i]) begin
+                convert(values[i], result);
+                $display("vex = %.4f V  width = %.4f ns  code = %0d", values[i], en_width, result);
+            end
+        end else if ($value$plusargs("width=%s", list)) begin
+            read_list(list);
+            foreach (values[i]) begin
+                convert(vex_for_width(values[i]), result);
+                $display("width = %.4f ns  vex = %.4f V  code = %0d", en_width, vex, result);
+            end
+        end else if ($value$plusargs("density_step=%f", step)) begin
+            from = 1.5;
+            to = 1032.0 * 0.25;
+            void'($value$plusargs("density_from=%f", from));
+            void'($value$plusargs("density_to=%f", to));
+            for (real width = from; width <= to; width += step) begin
+                convert(vex_for_width(width), result);
+                hits[result]++;
+            end
+            for (int k = 0; k < 1024; k++) $display("hits %0d %0d", k, hits[k]);
+        end else begin
+            $display("error: give +vex=LIST, +width=LIST or +density_step=NS");
+            $finish(1);
+        end
+        $display("conversions = %0d", conversions);
+        $finish;
+    end
+endmodule
