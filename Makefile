@@ -3,9 +3,9 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all rtl sim test unit signoff layout layout-png clean
+.PHONY: all rtl model model-run sim test unit signoff layout layout-png clean
 
-all: rtl
+all: rtl model
 
 # Compile the conversion control for d_cosim
 rtl: build/rtl/hpw_ctrl
@@ -13,6 +13,29 @@ rtl: build/rtl/hpw_ctrl
 build/rtl/hpw_ctrl: rtl/hpw_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Build the real-number model with Verilator
+# Verilator runs the code-density sweep about eight times faster than Icarus.
+MODEL_SOURCES := rtl/hpw_ctrl.sv model/hpw_model.sv model/hpw_model_run.sv
+
+model: build/model/hpw_model
+
+build/model/hpw_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing -O3 -CFLAGS -O2 -Wno-fatal -Wno-lint -Wno-style \
+	  --top-module hpw_model_run -Mdir build/model/obj -o ../hpw_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log; exit 1; }
+
+# Run the model alone: make model-run WIDTHS="9.3 31.4" VEX="1.5 3.0"
+WIDTHS ?=
+VEX ?= 1.5 2.25 3.0
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+model-run: model
+	@$(if $(strip $(WIDTHS)),build/model/hpw_model +width=$(subst $(space),$(comma),$(strip $(WIDTHS))) $(MODEL_ARGS);)
+	@$(if $(strip $(VEX)),build/model/hpw_model +vex=$(subst $(space),$(comma),$(strip $(VEX))) $(MODEL_ARGS);)
 
 # Run the whole circuit at tt and print the codes for 1.5, 2.25 and 3.0 V
 sim: rtl layout
@@ -44,10 +67,10 @@ doc/hpw_core.png: build/layout/hpw_core.gds layout/plot.py
 # Project tests, then sign-off of every configuration
 test: unit layout signoff
 
-unit: rtl
+unit: rtl model
 	tclsh tests/run.tcl
 
-signoff: rtl layout
+signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -10,11 +10,14 @@ module hpw_quench_model (
     output real  anode,
     output real  anode_slope
 );
-    real slope = 0.0328;    // V/ns
+    real slope = 0.0326;    // V/ns
+    real drop = 0.099;      // V, from Vex to the ramp's line as the SPAD stops
     int  ramp = 0;
+    int  empty = 0;
 
     initial begin
         void'($value$plusargs("quench_slope=%f", slope));
+        void'($value$plusargs("quench_drop=%f", drop));
         anode = 0.0;
         anode_slope = 0.0;
     end
@@ -27,51 +30,64 @@ module hpw_quench_model (
     end
 
     // Discharge at the sink's slope down to ground
+    // Each ramp carries its own number, so an avalanche during a ramp cancels
+    // the end of the one before.
     always @(negedge avalanche) begin
         ramp++;
+        anode = anode - drop;
         anode_slope = -slope;
-        empty(ramp, anode / slope);
+        empty <= #(anode / slope) ramp;
     end
 
-    task automatic empty(int id, real delay);
-        fork
-            begin
-                #(delay);
-                if (id == ramp) begin
-                    anode = 0.0;
-                    anode_slope = 0.0;
-                end
-            end
-        join_none
-    endtask
+    always @(empty) if (empty == ramp) begin
+        anode = 0.0;
+        anode_slope = 0.0;
+    end
 endmodule
 
 // Comparator against VREF
-// EN rises a fixed delay after the anode passes VREF and falls a delay after it
-// drops below, taken between the delays of a short and a long pulse.
+// EN rises after the anode passes VREF, by a delay that falls with the
+// overdrive as a + b / overdrive, and falls after the anode drops below, by a
+// delay taken between those of a short and a long pulse. Each pair of delays
+// comes from a short and a long avalanche.
 module hpw_comparator_model (
     input  real  anode,
     input  real  anode_slope,
     output logic en
 );
     real vref = 1.1;
-    real rise = 0.63;           // ns
-    real fall_short = 1.13;     // ns, at width_short
-    real fall_long = 1.13;      // ns, at width_long
-    real width_short = 4.0;
-    real width_long = 64.0;
+    real rise_short = 1.38;         // ns, at overdrive_short
+    real rise_long = 0.62;          // ns, at overdrive_long
+    real overdrive_short = 0.15;    // V
+    real overdrive_long = 1.9;      // V
+    real fall_short = 1.1;          // ns, at width_short
+    real fall_long = 1.1;           // ns, at width_long
+    real width_short = 3.07;        // ns above VREF
+    real width_long = 55.8;
 
-    logic above = 1'b0;
-    int   crossing = 0;
+    logic    above = 1'b0;
+    int      crossing = 0;
+    int      below = 0;
     realtime above_since = 0;
 
     initial begin
         void'($value$plusargs("vref=%f", vref));
-        void'($value$plusargs("comparator_rise=%f", rise));
+        void'($value$plusargs("comparator_rise_short=%f", rise_short));
+        void'($value$plusargs("comparator_rise_long=%f", rise_long));
+        void'($value$plusargs("comparator_overdrive_short=%f", overdrive_short));
+        void'($value$plusargs("comparator_overdrive_long=%f", overdrive_long));
         void'($value$plusargs("comparator_fall_short=%f", fall_short));
         void'($value$plusargs("comparator_fall_long=%f", fall_long));
+        void'($value$plusargs("comparator_width_short=%f", width_short));
+        void'($value$plusargs("comparator_width_long=%f", width_long));
         en = 1'b0;
     end
+
+    function automatic real rise_delay(real overdrive);
+        real b;
+        b = (rise_short - rise_long) / (1.0 / overdrive_short - 1.0 / overdrive_long);
+        return rise_long + b * (1.0 / overdrive - 1.0 / overdrive_long);
+    endfunction
 
     function automatic real fall_delay(real width);
         real x;
@@ -85,22 +101,15 @@ module hpw_comparator_model (
     always @(anode or anode_slope) begin
         crossing++;
         above = anode > vref;
-        if (above && anode_slope < 0.0) drop(crossing, (anode - vref) / -anode_slope);
+        if (above && anode_slope < 0.0) below <= #((anode - vref) / -anode_slope) crossing;
     end
 
-    task automatic drop(int id, real delay);
-        fork
-            begin
-                #(delay);
-                if (id == crossing) above = 1'b0;
-            end
-        join_none
-    endtask
+    always @(below) if (below == crossing) above = 1'b0;
 
     // Delay each edge
     always @(posedge above) begin
         above_since = $realtime;
-        en <= #(rise) 1'b1;
+        en <= #(rise_delay(anode - vref)) 1'b1;
     end
 
     always @(negedge above) en <= #(fall_delay($realtime - above_since)) 1'b0;
@@ -121,12 +130,13 @@ module hpw_core_model (
     output logic       wr
 );
     real stage [8];
-    real start = 1.0;           // en rising to the ring's first transition, less stage[4]
-    real freeze = 1.15;         // en falling to the frozen phase
-    real done_delay = 0.6;      // en falling to done
-    real wr_delay = 4.36;       // done to wr
+    real start = 1.085;         // en rising to the release at phase 4
+    real freeze = 0.994;        // en falling to the frozen phase
+    real done_delay = 1.019;    // en falling to done
+    real wr_delay = 4.565;      // done to wr
     real latch_delay = 0.6;     // done to the latch outputs
-    real clock_lag = 0.3;       // clock buffer edge after its phase's crossing, in stages
+    real clock_lag = 1.28;      // clock edge after its phase's crossing, in stages
+    real threshold = 0.3;       // Schmitt decision after the crossing, in stages
     real offset [8];            // latch offsets, in stages
 
     real     theta = 4.0;
@@ -135,10 +145,11 @@ module hpw_core_model (
     logic    frozen = 1'b0;
     logic    running = 1'b0;
     logic    strobed = 1'b0;
-    int      ring_id = 0;
+    int      conversion = 0;
+    int      released = 0, frozen_at = 0, done_at = 0, strobe_at = 0, written_at = 0;
     int      next_index = 0;
     realtime next_edge = 0;
-    int      conversion = 0;
+    real     decide = 0.0;
     real     value;
 
     initial begin
@@ -156,6 +167,7 @@ module hpw_core_model (
         void'($value$plusargs("wr_delay=%f", wr_delay));
         void'($value$plusargs("latch_delay=%f", latch_delay));
         void'($value$plusargs("clock_lag=%f", clock_lag));
+        void'($value$plusargs("clock_threshold=%f", threshold));
         q = 8'h1e;
         hold();
     end
@@ -168,7 +180,22 @@ module hpw_core_model (
         return x > 0.0 && x < 4.0;
     endfunction
 
+    // Phase at a time, from the last transition reached
+    function automatic real phase_at(realtime now);
+        int      k;
+        realtime t;
+        k = index;
+        t = edge_time;
+        while (t + stage[k % 8] <= now) begin
+            t += stage[k % 8];
+            k++;
+        end
+        return k + (now - t) / stage[k % 8];
+    endfunction
+
     // Hold the ring and clear the flags while arm is low
+    // Every conversion has its own number, and each delayed step below checks
+    // it, so nothing left over from one conversion acts on the next.
     task automatic hold();
         conversion++;
         busy = 1'b0;
@@ -185,94 +212,70 @@ module hpw_core_model (
 
     always @(negedge arm) hold();
 
-    // Start on en rising while armed
+    // Release the ring on en rising while armed
     always @(posedge en) if (arm && !busy) begin
         busy = 1'b1;
-        release_ring(conversion);
+        released <= #(start) conversion;
     end
 
-    task automatic release_ring(int id);
-        fork
-            begin
-                #(start);
-                if (id == conversion && !frozen) begin
-                    index = 4;
-                    edge_time = $realtime;
-                    running = 1'b1;
-                end
-            end
-        join_none
-    endtask
+    always @(released) if (released == conversion && !frozen) begin
+        index = 4;
+        edge_time = $realtime;
+        running = 1'b1;
+    end
 
-    // Phase at a time, from the last transition reached
-    function automatic real phase_at(realtime now);
-        int      k;
-        realtime t;
-        k = index;
-        t = edge_time;
-        while (t + stage[k % 8] <= now) begin
-            t += stage[k % 8];
-            k++;
-        end
-        return k + (now - t) / stage[k % 8];
-    endfunction
-
-    // Step the ring from one clock transition to the next
-    // ph0 and ph2 move at even transitions only, so the ring wakes once every
-    // two stages, as its clock buffer passes the Schmitt threshold.
+    // Step the ring from one clock decision to the next
+    // ph0 and ph2 move only at even phases, so the ring wakes once every two
+    // stages, as the phase passes its Schmitt buffer's threshold. A freeze
+    // before that leaves the clock where it was; after it, the edge follows
+    // at the clock lag.
     always begin
         wait (running);
-        ring_id = conversion;
-        while (running && ring_id == conversion) begin
+        while (running) begin
             next_index = (index + 2) % 8;
             next_edge = edge_time + stage[index] + stage[(index + 1) % 8];
-            #(next_edge + clock_lag * stage[next_index] - $realtime);
-            if (running && ring_id == conversion) begin
+            decide = clock_lag < threshold ? clock_lag : threshold;
+            #(next_edge + decide * stage[next_index] - $realtime);
+            if (running) begin
                 index = next_index;
                 edge_time = next_edge;
                 case (index)
-                    0: ck0 = 1'b1;
-                    2: ck2 = 1'b1;
-                    4: ck0 = 1'b0;
-                    6: ck2 = 1'b0;
+                    0: ck0 <= #((clock_lag - decide) * stage[0]) 1'b1;
+                    2: ck2 <= #((clock_lag - decide) * stage[2]) 1'b1;
+                    4: ck0 <= #((clock_lag - decide) * stage[4]) 1'b0;
+                    6: ck2 <= #((clock_lag - decide) * stage[6]) 1'b0;
                 endcase
             end
         end
     end
 
+    // Freeze, strobe the latches and write on en falling
+    always @(negedge en) if (busy && !done && !frozen) begin
+        frozen_at <= #(freeze) conversion;
+        done_at <= #(done_delay) conversion;
+        strobe_at <= #(done_delay + latch_delay) conversion;
+        written_at <= #(done_delay + wr_delay) conversion;
+    end
+
+    always @(frozen_at) if (frozen_at == conversion) begin
+        if (running) theta = phase_at($realtime);
+        running = 1'b0;
+        frozen = 1'b1;
+        if (strobed) sample();
+    end
+
+    always @(done_at) if (done_at == conversion) done = 1'b1;
+
+    always @(strobe_at) if (strobe_at == conversion) begin
+        strobed = 1'b1;
+        if (frozen) sample();
+    end
+
+    always @(written_at) if (written_at == conversion) wr = 1'b1;
+
     // Resolve each latch on its pair of phases
     task automatic sample();
         for (int k = 0; k < 8; k++) q[k] = phase_high(k, theta + offset[k]);
-    endtask
-
-    // Freeze, strobe the latches and write on en falling
-    always @(negedge en) if (busy && !done) finish(conversion);
-
-    task automatic finish(int id);
-        fork
-            begin
-                #(freeze);
-                if (id == conversion) begin
-                    if (running) theta = phase_at($realtime);
-                    running = 1'b0;
-                    frozen = 1'b1;
-                    if (strobed) sample();
-                end
-            end
-            begin
-                #(done_delay);
-                if (id == conversion) done = 1'b1;
-                #(latch_delay);
-                if (id == conversion) begin
-                    strobed = 1'b1;
-                    if (frozen) sample();
-                end
-            end
-            begin
-                #(done_delay + wr_delay);
-                if (id == conversion) wr = 1'b1;
-            end
-        join_none
     endtask
 endmodule
 

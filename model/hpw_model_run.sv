@@ -21,11 +21,18 @@ module hpw_model_run;
     always @(negedge en) en_width = $realtime - en_rise;
 
     // Excess bias that gives an EN width, from the model's own parameters
+    // The rise delay depends on the excess bias and the fall delay on the width
+    // above VREF, so the two are found together.
     function automatic real vex_for_width(real width);
-        real above;
+        real above, bias;
         above = width;
-        repeat (4) above = width + dut.comparator.rise - dut.comparator.fall_delay(above);
-        return dut.comparator.vref + dut.quench.slope * (above - hold);
+        bias = dut.comparator.vref + 1.0;
+        repeat (8) begin
+            above = width + dut.comparator.rise_delay(bias - dut.comparator.vref)
+                    - dut.comparator.fall_delay(above);
+            bias = dut.comparator.vref + dut.quench.drop + dut.quench.slope * (above - hold);
+        end
+        return bias;
     endfunction
 
     // Read a comma-separated list of numbers

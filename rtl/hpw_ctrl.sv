@@ -49,10 +49,14 @@ module hpw_ctrl #(
     // Ring period counter with registered carry
     // The clear also takes run_n: ck0 is still while the ring is held, so the
     // counter must leave reset on an edge that the logic is sure to see.
+    // The 128th period sets wrapped, an eighth count bit, and only an edge after
+    // it sets overflow: near that edge the latches may still correct the count
+    // down to 127 periods.
     logic       clear_n;
     logic [2:0] count_low;
     logic [3:0] count_high;
     logic       carry;
+    logic       wrapped;
     logic       overflow;
 
     assign clear_n = busy & run_n;
@@ -62,13 +66,15 @@ module hpw_ctrl #(
             count_low  <= '0;
             count_high <= '0;
             carry      <= 1'b0;
+            wrapped    <= 1'b0;
             overflow   <= 1'b0;
         end else begin
             count_low <= count_low + 3'd1;
             carry     <= (count_low == 3'd6);
+            if (wrapped) overflow <= 1'b1;
             if (carry) begin
                 count_high <= count_high + 4'd1;
-                if (count_high == 4'hf) overflow <= 1'b1;
+                if (count_high == 4'hf) wrapped <= 1'b1;
             end
         end
     end
@@ -111,7 +117,7 @@ module hpw_ctrl #(
     logic [9:0]  code_next;
 
     assign fine = fine_phase(q);
-    assign periods = {1'b0, count_high, count_low};
+    assign periods = {wrapped, count_high, count_low};
 
     always_comb begin
         periods_fixed = {1'b0, periods};

@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] hpw_measure.tcl]
 source [file join [file dirname [info script]] logic_leakage.tcl]
 source [file join [file dirname [info script]] device_voltages.tcl]
+source [file join [file dirname [info script]] model_runs.tcl]
 
 namespace eval bench {
     variable root [pwd]
@@ -63,6 +64,7 @@ proc bench::setup {} {
 }
 
 # Read a bench file, drop its title and .end, set the trim code and paths
+# An empty trim code is for decks without the bias.
 proc bench::body {file trim_code {replace {}}} {
     variable root; variable dir
     set path [file join $root $file]
@@ -86,7 +88,7 @@ proc bench::body {file trim_code {replace {}}} {
         regsub {\$ROOT/build/rtl/hpw_ctrl} $line "$dir/hpw_ctrl.vvp" line
         lappend out $line
     }
-    if {!$found_trim} {hpw::fail "$file has no '.param trim_code=' line"}
+    if {!$found_trim && $trim_code ne ""} {hpw::fail "$file has no '.param trim_code=' line"}
     return [join $out "\n"]
 }
 
@@ -429,16 +431,103 @@ proc bench::powerdown {trim_code} {
     bench::emit vddh_ua [hpw::figure $figures vddh_ua]
 }
 
+# Density: code-density INL of the model with this sample's stage delays
+proc bench::density {} {
+    variable root
+    set figures [bench::run_deck model_core "ring stage delays" [bench::body benches/model_core.sp ""]]
+    set crossings {}
+    for {set n 1} {$n <= 12} {incr n} {lappend crossings [hpw::figure $figures crossing_$n]}
+    set stages [model::stage_delays $crossings]
+    for {set k 0} {$k < 8} {incr k} {bench::emit stage${k}_ps [expr {[lindex $stages $k] * 1e3}]}
+
+    # Ramp the EN width from 1.5 ns past full scale, 17 steps an LSB
+    # The quench and comparator keep the model's typical parameters: the ramp
+    # is set in EN width, and they only map it to an excess bias.
+    set mean [expr {[tcl::mathop::+ {*}$stages] / 8.0}]
+    set step [expr {$mean / 17.0}]
+    set to [expr {1030 * $mean}]
+    bench::note "running the model over [expr {round(($to - 1.5) / $step)}] widths"
+    set started [clock milliseconds]
+    set output [model::run $root {*}[model::plusargs [dict create stages $stages]] \
+        +density_step=[format %.6f $step] +density_from=1.5 +density_to=[format %.3f $to]]
+    set seconds [expr {max(0.001, ([clock milliseconds] - $started) / 1000.0)}]
+    regexp -line {^conversions = (\d+)$} $output -> conversions
+    if {![info exists conversions]} {hpw::fail "the model printed no conversion count"}
+    set result [model::density [model::hits $output]]
+    bench::emit conversions $conversions
+    bench::emit conversions_per_s [expr {$conversions / $seconds}]
+    bench::emit fewest_hits [dict get $result fewest]
+    bench::emit first_code [dict get $result first]
+    bench::emit last_code [dict get $result last]
+    bench::emit dnl_lsb [expr {abs([dict get $result dnl])}]
+    bench::emit inl_lsb [expr {abs([dict get $result inl])}]
+}
+
+# Agreement: the model's codes against the whole circuit's at the same excess biases
+proc bench::agreement {trim_code} {
+    variable root
+    bench::compile_logic
+    set decks [list \
+        [list model_macro "model parameters" [bench::body benches/model_macro.sp $trim_code]] \
+        [list agreement "whole-circuit agreement" [bench::body benches/agreement.sp $trim_code]]]
+    lassign [bench::run_decks $decks] blocks circuit
+
+    # Take the parameters from the block runs
+    set parameters [model::ring_timing $blocks]
+    set slope [hpw::figure $blocks slope_v_per_ns]
+    dict set parameters quench_slope $slope
+    set vref [hpw::figure $blocks vref_level]
+    set vex_long [hpw::figure $blocks vex_long]
+    dict set parameters quench_drop [expr {$vex_long - [hpw::figure $blocks line_at_open]}]
+    dict set parameters vref $vref
+    dict set parameters comparator_rise_short [expr {[hpw::figure $blocks rise_short] * 1e9}]
+    dict set parameters comparator_rise_long [expr {[hpw::figure $blocks rise_long] * 1e9}]
+    dict set parameters comparator_overdrive_short [expr {[hpw::figure $blocks vex_short] - $vref}]
+    dict set parameters comparator_overdrive_long [expr {$vex_long - $vref}]
+    dict set parameters comparator_fall_short [expr {[hpw::figure $blocks fall_short] * 1e9}]
+    dict set parameters comparator_fall_long [expr {[hpw::figure $blocks fall_long] * 1e9}]
+    dict set parameters comparator_width_short [expr {[hpw::figure $blocks above_short] * 1e9}]
+    dict set parameters comparator_width_long [expr {[hpw::figure $blocks above_long] * 1e9}]
+    dict for {name value} $parameters {
+        if {$name eq "stages"} {
+            for {set k 0} {$k < 8} {incr k} {bench::emit stage${k}_ps [expr {[lindex $value $k] * 1e3}]}
+        } else {
+            bench::emit $name $value
+        }
+    }
+
+    # Run the model at the same excess biases
+    set vex {1.37 1.83 2.29 2.74 3.07}
+    set output [model::run $root {*}[model::plusargs $parameters] +vex=[join $vex ,]]
+    set model_codes [model::codes $output]
+    if {[llength $model_codes] != [llength $vex]} {hpw::fail "the model gave [llength $model_codes] codes for [llength $vex] excess biases"}
+    set worst 0
+    foreach v $vex model_code $model_codes k {1 2 3 4 5} {
+        set code [expr {round([hpw::figure $circuit code_$k])}]
+        bench::emit code_[string map {. v} $v] $code
+        bench::emit model_code_[string map {. v} $v] $model_code
+        bench::emit en_width_[string map {. v} $v]_ns [expr {[hpw::figure $circuit en_width_$k] * 1e9}]
+        set worst [expr {max($worst, abs($model_code - $code))}]
+    }
+    bench::emit code_diff_lsb $worst
+}
+
 proc bench::main {argv} {
     if {[llength $argv] != 1} {hpw::fail "usage: tclsh scripts/run_bench.tcl BENCH"}
     set name [lindex $argv 0]
-    set benches {chain wake inl readback power powerdown startup sim}
+    set benches {chain wake inl readback power powerdown startup sim agreement density}
     if {$name ni $benches} {hpw::fail "unknown bench '$name'; one of: $benches"}
     bench::setup
-    set trim_code [bench::trim]
-    switch -- $name {
-        startup {bench::passthrough benches/startup.sp $trim_code {settle_ns iref_ua}}
-        default {bench::$name $trim_code}
+
+    # The core alone needs no trim search
+    if {$name eq "density"} {
+        bench::density
+    } else {
+        set trim_code [bench::trim]
+        switch -- $name {
+            startup {bench::passthrough benches/startup.sp $trim_code {settle_ns iref_ua}}
+            default {bench::$name $trim_code}
+        }
     }
     variable retries
     bench::emit decks_rerun $retries

@@ -45,6 +45,7 @@ run_suite "measurement procedures" [list tclsh tests/test_measure.tcl]
 run_suite "logic leakage" [list tclsh tests/test_leakage.tcl]
 run_suite "device voltage probes" [list tclsh tests/test_devices.tcl]
 run_suite "phase-node wire load" [list tclsh tests/test_wires.tcl]
+run_suite "model parameters and code density" [list tclsh tests/test_model.tcl]
 
 file mkdir build/rtl
 exec iverilog -g2012 -o build/rtl/hpw_ctrl_tb rtl/hpw_ctrl.sv tests/hpw_ctrl_tb.sv 2>@1

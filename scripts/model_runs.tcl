@@ -1,0 +1,154 @@
+# haapulsewidth model runs
+# Parameters of the real-number model from block runs, the model's own runs,
+# and the code-density INL.
+
+namespace eval model {}
+
+# Stage delays in ns, stage k taking the ring from phase k to k + 1
+#   crossings: times of crossings 1..N from the held phase 4; crossing n takes
+#   the ring into phase 4 + n modulo 8
+# The first three intervals after the release are left out, because the ring
+# is still leaving its held state.
+proc model::stage_delays {crossings} {
+    hpw::numbers "crossings" $crossings 12
+    set sums {0 0 0 0 0 0 0 0}
+    set counts {0 0 0 0 0 0 0 0}
+    for {set n 4} {$n < [llength $crossings]} {incr n} {
+        set interval [expr {[lindex $crossings $n] - [lindex $crossings $n-1]}]
+        if {$interval <= 0} {hpw::fail "crossings [expr {$n}] and [expr {$n + 1}] are not in order"}
+        set j [expr {(4 + $n) % 8}]
+        lset sums $j [expr {[lindex $sums $j] + $interval}]
+        lset counts $j [expr {[lindex $counts $j] + 1}]
+    }
+    set stages {}
+    foreach sum $sums count $counts {
+        if {$count == 0} {hpw::fail "too few crossings to time every stage"}
+        lappend stages [expr {$sum / $count * 1e9}]
+    }
+    return $stages
+}
+
+# Time in s at which the ring reaches a phase, walking the stage delays from a
+# crossing into phase 4 + n
+proc model::time_at_phase {crossing n stages elapsed} {
+    set t $crossing
+    set phase [expr {4 + $n}]
+    while {$phase + 1 <= 4 + $elapsed} {
+        set t [expr {$t + [lindex $stages [expr {$phase % 8}]] * 1e-9}]
+        incr phase
+    }
+    return [expr {$t + (4 + $elapsed - $phase) * [lindex $stages [expr {$phase % 8}]] * 1e-9}]
+}
+
+# Release, freeze, flag and clock timing of the core, in ns, from one EN pulse
+proc model::ring_timing {figures} {
+    set crossings {}
+    for {set n 1} {[dict exists $figures crossing_$n]} {incr n} {
+        lappend crossings [hpw::figure $figures crossing_$n]
+    }
+    set stages [model::stage_delays $crossings]
+    set count [llength $crossings]
+    set en_rise [hpw::figure $figures en_rise]
+    set en_fall [hpw::figure $figures en_fall]
+    set last [lindex $crossings end]
+    if {$en_fall <= $last} {hpw::fail "EN falls before the last timed crossing"}
+
+    # Frozen phase, unwrapped against the count of stages since the release
+    set differences {}
+    foreach k {0 1 2 3} {lappend differences [hpw::figure $figures frozen_$k]}
+    foreach k {0 1 2 3} {lappend differences [expr {-[lindex $differences $k]}]}
+    set theta [hpw::frozen_theta $differences [hpw::figure $figures swing]]
+    set mean [expr {[tcl::mathop::+ {*}$stages] / 8.0}]
+    set estimate [expr {$count + ($en_fall + 1e-9 - $last) * 1e9 / $mean}]
+    set elapsed [hpw::unwrap_phase $theta $estimate 4]
+    if {$elapsed < $count} {hpw::fail "the frozen phase lies before the last timed crossing"}
+    set t_freeze [model::time_at_phase $last $count $stages $elapsed]
+
+    set start [expr {([lindex $crossings 0] - $en_rise) * 1e9 - [lindex $stages 4]}]
+    set done_rise [hpw::figure $figures done_rise]
+    set lag0 [expr {([hpw::figure $figures ck0_rise] - [lindex $crossings 11]) * 1e9 / [lindex $stages 0]}]
+    set lag2 [expr {([hpw::figure $figures ck2_rise] - [lindex $crossings 13]) * 1e9 / [lindex $stages 2]}]
+    return [dict create stages $stages start $start \
+        freeze [expr {($t_freeze - $en_fall) * 1e9}] \
+        done_delay [expr {($done_rise - $en_fall) * 1e9}] \
+        wr_delay [expr {([hpw::figure $figures wr_rise] - $done_rise) * 1e9}] \
+        clock_lag [expr {($lag0 + $lag2) / 2.0}]]
+}
+
+# Plus-arguments for the model from a dictionary of parameters
+proc model::plusargs {parameters} {
+    set args {}
+    dict for {name value} $parameters {
+        if {$name eq "stages"} {
+            for {set k 0} {$k < 8} {incr k} {lappend args [format "+stage%d=%.6f" $k [lindex $value $k]]}
+        } else {
+            lappend args [format "+%s=%.6f" $name $value]
+        }
+    }
+    return $args
+}
+
+# Run the built model and return its output
+proc model::run {root args} {
+    set binary [file join $root build model hpw_model]
+    if {![file executable $binary]} {hpw::fail "the model is not built ($binary); run make model"}
+    if {[catch {exec $binary {*}$args 2>@1} output]} {hpw::fail "the model failed: $output"}
+    if {[regexp -line {^error:.*$} $output line]} {hpw::fail "the model stopped: $line"}
+    return $output
+}
+
+# Codes that the model printed for a list run
+proc model::codes {output} {
+    set codes [regexp -all -inline -line {code = (\d+)$} $output]
+    set list {}
+    foreach {- code} $codes {lappend list $code}
+    if {[llength $list] == 0} {hpw::fail "the model printed no codes"}
+    return $list
+}
+
+# Hits per code that the model printed for a density run
+proc model::hits {output} {
+    set hits [lrepeat 1024 0]
+    set found 0
+    foreach {- code count} [regexp -all -inline -line {^hits (\d+) (\d+)$} $output] {
+        if {$code > 1023} {hpw::fail "the model printed a code of $code"}
+        lset hits $code $count
+        incr found
+    }
+    if {$found != 1024} {hpw::fail "the model printed hits for $found codes, not 1024"}
+    return $hits
+}
+
+# Code-density DNL and INL in LSB over the codes inside the ramp
+# The first and last codes with hits are end bins that the ramp covers only in
+# part, and 1023 holds everything past full scale, so all three are dropped.
+# Every code in between must have been hit.
+proc model::density {hits} {
+    if {[llength $hits] != 1024} {hpw::fail "need hits for 1024 codes, got [llength $hits]"}
+    hpw::numbers "hits" $hits 1024
+    set codes {}
+    for {set k 0} {$k < 1023} {incr k} {
+        if {[lindex $hits $k] > 0} {lappend codes $k}
+    }
+    if {[llength $codes] < 3} {hpw::fail "the ramp hit fewer than three codes"}
+    set first [expr {[lindex $codes 0] + 1}]
+    set last [expr {[lindex $codes end] - 1}]
+    set total 0
+    for {set k $first} {$k <= $last} {incr k} {
+        if {[lindex $hits $k] == 0} {hpw::fail "code $k has no hits inside the ramp"}
+        incr total [lindex $hits $k]
+    }
+    set mean [expr {double($total) / ($last - $first + 1)}]
+    set inl 0.0
+    set worst_inl 0.0
+    set worst_dnl 0.0
+    set fewest [lindex $hits $first]
+    for {set k $first} {$k <= $last} {incr k} {
+        set dnl [expr {[lindex $hits $k] / $mean - 1}]
+        set inl [expr {$inl + $dnl}]
+        if {abs($dnl) > abs($worst_dnl)} {set worst_dnl $dnl}
+        if {abs($inl) > abs($worst_inl)} {set worst_inl $inl}
+        set fewest [expr {min($fewest, [lindex $hits $k])}]
+    }
+    return [dict create inl $worst_inl dnl $worst_dnl first $first last $last mean $mean fewest $fewest]
+}
