@@ -108,10 +108,18 @@ module hpw_ctrl_bench;
     endfunction
 
     // Find how long the anode must stay above VREF for an EN width
+    // The rise delay follows the excess bias and the fall delay the time above
+    // VREF, so both are found together.
     function automatic real time_above(real width);
-        real above;
+        real above, bias, spad;
         above = width;
-        repeat (8) above = width + dut.comparator.rise - dut.comparator.fall_delay(above);
+        bias = dut.comparator.vref + 1.0;
+        repeat (8) begin
+            above = width + dut.comparator.rise_delay(bias - dut.comparator.vref)
+                    - dut.comparator.fall_delay(above);
+            spad = above < 2.0 * avalanche_time ? above / 2.0 : avalanche_time;
+            bias = dut.comparator.vref + dut.quench.drop + dut.quench.slope * (above - spad);
+        end
         return above;
     endfunction
 
@@ -122,7 +130,7 @@ module hpw_ctrl_bench;
         real above;
         above = time_above(width);
         hold = above < 2.0 * avalanche_time ? above / 2.0 : avalanche_time;
-        vex = dut.comparator.vref + dut.quench.slope * (above - hold);
+        vex = dut.comparator.vref + dut.quench.drop + dut.quench.slope * (above - hold);
     endtask
 
     // Fire the bench SPAD once
@@ -227,7 +235,7 @@ module hpw_ctrl_bench;
         real  lag;
         clock = phase_edge % 4;
         old_level = phase_edge >= 4;
-        lag = dut.core.clock_lag;
+        lag = dut.core.clock_lag < dut.core.threshold ? dut.core.clock_lag : dut.core.threshold;
         freeze_at({name, ", just before"}, phase - 0.1, clock, old_level);
         if (lag > 0.0) freeze_at({name, ", mid-edge"}, phase + lag / 2.0, clock, old_level);
         freeze_at({name, ", past the clock"}, phase + (lag + 1.0) / 2.0, clock, ~old_level);

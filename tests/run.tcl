@@ -77,15 +77,7 @@ file mkdir build/rtl
 exec iverilog -g2012 -o build/rtl/hpw_ctrl_tb rtl/hpw_ctrl.sv tests/hpw_ctrl_tb.sv 2>@1
 run_suite "conversion control" [list vvp -n build/rtl/hpw_ctrl_tb]
 
-# Misses of the bench around the model
-# The first is the overflow flag, which saturates the code from the raw count
-# before the one-count correction. The second is the model's comparator, whose
-# first VREF crossing still ends EN after a second avalanche under Icarus 13.
-set logic_misses {
-    "clock early, count one ahead at period 128"
-    "afterpulse on a high EN extends it"
-}
-run_suite "conversion control around the model" [list tclsh scripts/logic_bench.tcl bench] $logic_misses
+run_suite "conversion control around the model" [list tclsh scripts/logic_bench.tcl bench]
 run_figure "conversion control out of reset" [list tclsh scripts/logic_bench.tcl reset] unknown_outputs
 
 puts "== bench driver input"
