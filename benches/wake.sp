@@ -28,8 +28,10 @@ vack ack_s 0 pwl(0 0 850n 0 850.1n {vdd} 870n {vdd} 870.1n 0)
 set num_threads=1
 * Keep the analog time-step control that XSPICE parts would otherwise tighten
 set xtrtol=7
-save v(en) v(ready) v(awake) v(anode) v(vdd) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(enable) v(arm) v(en) v(ready) v(awake) v(anode) v(vdd) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 100p 1720n 0 10n
+* Keep the sequence for the datasheet's plot
+wrdata wake_waves v(enable) v(arm) v(awake) v(en) v(ready) v(anode)
 let half = vecmax(v(vdd)) / 2
 let codev = (v(c9) gt half)*512 + (v(c8) gt half)*256 + (v(c7) gt half)*128 + (v(c6) gt half)*64
 + + (v(c5) gt half)*32 + (v(c4) gt half)*16 + (v(c3) gt half)*8 + (v(c2) gt half)*4

@@ -451,6 +451,9 @@ proc bench::density {} {
     set output [model::run $root {*}[model::plusargs [dict create stages $stages]] \
         +density_step=[format %.6f $step] +density_from=1.5 +density_to=[format %.3f $to]]
     set seconds [expr {max(0.001, ([clock milliseconds] - $started) / 1000.0)}]
+    set handle [open [file join $::bench::dir model_density.txt] w]
+    puts $handle $output
+    close $handle
     regexp -line {^conversions = (\d+)$} $output -> conversions
     if {![info exists conversions]} {hpw::fail "the model printed no conversion count"}
     set result [model::density [model::hits $output]]
