@@ -28,7 +28,7 @@ cwr wr 0 2f
 set num_threads=1
 save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.ph5) v(xdut.ph6) v(xdut.ph7)
 + v(en) v(vdd)
-tran 20p 5.2n
+tran 20p 4.65n
 let half = vecmax(v(vdd)) / 2
 meas tran en_rise when v(en)=$&half rise=1
 echo "en_rise = $&en_rise"
