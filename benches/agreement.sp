@@ -10,17 +10,17 @@ vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd})
 venable enable_s 0 pwl(0 0 60n 0 60.1n {vdd})
 
 * Excess bias steps between avalanches
-vvex vex_s 0 pwl(0 1.37 627n 1.37 628n 1.83 757n 1.83 758n 2.29 902n 2.29 903n 2.74 1061n 2.74 1062n 3.07)
+vvex vex_s 0 pwl(0 1.53 632n 1.53 633n 1.91 765n 1.91 766n 2.29 909n 2.29 910n 2.66 1065n 2.66 1066n 2.98)
 
 * One avalanche a slot, each the EN width at tt plus 110 ns
 * The host acknowledges as soon as ready rises, so the logic re-arms two clock
 * cycles after ready.
 vtrig trig 0 pwl(0 0
 + 600.3n 0 600.35n 1 600.8n 1 600.85n 0
-+ 716.8n 0 716.85n 1 717.3n 1 717.35n 0
-+ 847.4n 0 847.45n 1 847.9n 1 847.95n 0
-+ 992.1n 0 992.15n 1 992.6n 1 992.65n 0
-+ 1150.5n 0 1150.55n 1 1151.0n 1 1151.05n 0)
++ 721.7n 0 721.75n 1 722.2n 1 722.25n 0
++ 854.8n 0 854.85n 1 855.3n 1 855.35n 0
++ 999.4n 0 999.45n 1 999.9n 1 999.95n 0
++ 1155.4n 0 1155.45n 1 1155.9n 1 1155.95n 0)
 ehost ack_s 0 ready 0 1
 
 .control
@@ -28,14 +28,14 @@ set num_threads=1
 * Keep the analog time-step control that XSPICE parts would otherwise tighten
 set xtrtol=7
 save v(en) v(ready) v(vdd) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 100p 1265n 0 10n
+tran 100p 1266n 0 10n
 let half = vecmax(v(vdd)) / 2
 let codev = (v(c9) gt half)*512 + (v(c8) gt half)*256 + (v(c7) gt half)*128 + (v(c6) gt half)*64
 + + (v(c5) gt half)*32 + (v(c4) gt half)*16 + (v(c3) gt half)*8 + (v(c2) gt half)*4
 + + (v(c1) gt half)*2 + (v(c0) gt half)
 
 * Code and EN width of each avalanche
-compose starts values 595.3e-9 711.8e-9 842.4e-9 987.1e-9 1145.5e-9
+compose starts values 595.3e-9 716.7e-9 849.8e-9 994.4e-9 1150.4e-9
 let k = 1
 while k <= 5
   let start = starts[k - 1]

@@ -24,11 +24,11 @@ savalanche anode vex_s trig 0 avalanche
 .model avalanche sw vt=0.5 vh=0 ron=200 roff=1e12
 cwire anode 0 30f
 
-* A long avalanche at 3.0 V with the core armed, then a short one at 1.25 V
+* A long avalanche at 3.0 V with the core armed, then a short one at 1.5 V
 * after arm has cleared the core. They come as late after enable as the
 * whole-circuit conversions do, because the ring's bias lines settle for some
 * 500 ns.
-.param vex_long=3.0 vex_short=1.25
+.param vex_long=3.0 vex_short=1.5
 vvex vex_s 0 pwl(0 {vex_long} 720n {vex_long} 721n {vex_short})
 vtrig trig 0 pwl(0 0 650n 0 650.05n 1 650.5n 1 650.55n 0 750n 0 750.05n 1 750.5n 1 750.55n 0)
 varm arm_s 0 pwl(0 0 600n 0 600.1n {vdd} 730n {vdd} 730.1n 0 740n 0 740.1n {vdd})
@@ -50,7 +50,7 @@ set num_threads=1
 save v(anode) v(vref) v(vex_s) v(en) v(done) v(wr) v(ck0) v(ck2) v(vdd)
 + v(xm.xcore.ph0) v(xm.xcore.ph1) v(xm.xcore.ph2) v(xm.xcore.ph3)
 + v(xm.xcore.ph4) v(xm.xcore.ph5) v(xm.xcore.ph6) v(xm.xcore.ph7)
-tran 100p 765n 0 10n
+tran 100p 770n 0 10n
 let half = vecmax(v(vdd)) / 2
 
 * fit the anode ramp between 2.9 and 1.15 V
@@ -58,13 +58,11 @@ echo "measuring the quench slope"
 meas tran t_high when v(anode)=2.9 fall=1 td=650n
 meas tran t_low when v(anode)=1.15 fall=1 td=650n
 let slope_v_per_ns = 1.75e-9 / (t_low - t_high)
-let line_at_open = 2.9 + slope_v_per_ns * (t_high - 650.525e-9) * 1e9
 let vex_long = v(vex_s)[0]
 let vex_short = v(vex_s)[length(v(vex_s)) - 1]
 echo "vex_long = $&vex_long"
 echo "vex_short = $&vex_short"
 echo "slope_v_per_ns = $&slope_v_per_ns"
-echo "line_at_open = $&line_at_open"
 
 * time the comparator's edges against the anode's VREF crossings
 echo "measuring the comparator"

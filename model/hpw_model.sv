@@ -10,17 +10,25 @@ module hpw_quench_model (
     output real  anode,
     output real  anode_slope
 );
-    real slope = 0.0326;    // V/ns
-    real drop = 0.099;      // V, from Vex to the ramp's line as the SPAD stops
+    real slope = 0.0326;        // V/ns
+    real drop = 0.045;          // V, step down as the SPAD stops, at 0 V excess bias
+    real drop_gain = 0.0171;    // V/V, its growth with the excess bias
     int  ramp = 0;
     int  empty = 0;
 
     initial begin
         void'($value$plusargs("quench_slope=%f", slope));
         void'($value$plusargs("quench_drop=%f", drop));
+        void'($value$plusargs("quench_drop_gain=%f", drop_gain));
         anode = 0.0;
         anode_slope = 0.0;
     end
+
+    // Excess bias that keeps the anode above a level for a time, with the
+    // SPAD conducting for the first part of it
+    function automatic real vex_for_time(real level, real above, real conducting);
+        return (level + drop + slope * (above - conducting)) / (1.0 - drop_gain);
+    endfunction
 
     // Hold the anode at Vex while the SPAD conducts
     always @(posedge avalanche) begin
@@ -34,7 +42,7 @@ module hpw_quench_model (
     // the end of the one before.
     always @(negedge avalanche) begin
         ramp++;
-        anode = anode - drop;
+        anode = anode - drop - drop_gain * anode;
         anode_slope = -slope;
         empty <= #(anode / slope) ramp;
     end

@@ -30,7 +30,7 @@ module hpw_model_run;
         repeat (8) begin
             above = width + dut.comparator.rise_delay(bias - dut.comparator.vref)
                     - dut.comparator.fall_delay(above);
-            bias = dut.comparator.vref + dut.quench.drop + dut.quench.slope * (above - hold);
+            bias = dut.quench.vex_for_time(dut.comparator.vref, above, hold);
         end
         return bias;
     endfunction

@@ -41,14 +41,15 @@ proc model::time_at_phase {crossing n stages elapsed} {
 }
 
 # Release, freeze, flag and clock timing of the core, in ns, from one EN pulse
+# The crossings are printed as times after en_rise.
 proc model::ring_timing {figures} {
+    set en_rise [hpw::figure $figures en_rise]
     set crossings {}
     for {set n 1} {[dict exists $figures crossing_$n]} {incr n} {
-        lappend crossings [hpw::figure $figures crossing_$n]
+        lappend crossings [expr {$en_rise + [hpw::figure $figures crossing_$n]}]
     }
     set stages [model::stage_delays $crossings]
     set count [llength $crossings]
-    set en_rise [hpw::figure $figures en_rise]
     set en_fall [hpw::figure $figures en_fall]
     set last [lindex $crossings end]
     if {$en_fall <= $last} {hpw::fail "EN falls before the last timed crossing"}
@@ -73,6 +74,25 @@ proc model::ring_timing {figures} {
         done_delay [expr {($done_rise - $en_fall) * 1e9}] \
         wr_delay [expr {([hpw::figure $figures wr_rise] - $done_rise) * 1e9}] \
         clock_lag [expr {($lag0 + $lag2) / 2.0}]]
+}
+
+# Anode step as the SPAD stops, as drop + gain * Vex in V, from the time
+# that a short and a long avalanche keep the anode above VREF
+#   short, long: {Vex above_s}; conducting: the SPAD's on time in s
+proc model::anode_drop {slope vref short long conducting} {
+    hpw::numbers "slope and VREF" [list $slope $vref $conducting]
+    hpw::numbers "short avalanche" $short 2
+    hpw::numbers "long avalanche" $long 2
+    set drops {}
+    foreach pulse [list $short $long] {
+        lassign $pulse vex above
+        lappend drops [expr {$vex - $vref - $slope * ($above - $conducting) * 1e9}]
+    }
+    set vex_short [lindex $short 0]
+    set vex_long [lindex $long 0]
+    if {$vex_long <= $vex_short} {hpw::fail "the long avalanche's Vex must be above the short one's"}
+    set gain [expr {([lindex $drops 1] - [lindex $drops 0]) / ($vex_long - $vex_short)}]
+    return [list [expr {[lindex $drops 0] - $gain * $vex_short}] $gain]
 }
 
 # Plus-arguments for the model from a dictionary of parameters

@@ -481,11 +481,15 @@ proc bench::agreement {trim_code} {
     dict set parameters quench_slope $slope
     set vref [hpw::figure $blocks vref_level]
     set vex_long [hpw::figure $blocks vex_long]
-    dict set parameters quench_drop [expr {$vex_long - [hpw::figure $blocks line_at_open]}]
+    set vex_short [hpw::figure $blocks vex_short]
+    lassign [model::anode_drop $slope $vref \
+        [list $vex_short [hpw::figure $blocks above_short]] [list $vex_long [hpw::figure $blocks above_long]] 0.5e-9] drop gain
+    dict set parameters quench_drop $drop
+    dict set parameters quench_drop_gain $gain
     dict set parameters vref $vref
     dict set parameters comparator_rise_short [expr {[hpw::figure $blocks rise_short] * 1e9}]
     dict set parameters comparator_rise_long [expr {[hpw::figure $blocks rise_long] * 1e9}]
-    dict set parameters comparator_overdrive_short [expr {[hpw::figure $blocks vex_short] - $vref}]
+    dict set parameters comparator_overdrive_short [expr {$vex_short - $vref}]
     dict set parameters comparator_overdrive_long [expr {$vex_long - $vref}]
     dict set parameters comparator_fall_short [expr {[hpw::figure $blocks fall_short] * 1e9}]
     dict set parameters comparator_fall_long [expr {[hpw::figure $blocks fall_long] * 1e9}]
@@ -500,7 +504,7 @@ proc bench::agreement {trim_code} {
     }
 
     # Run the model at the same excess biases
-    set vex {1.37 1.83 2.29 2.74 3.07}
+    set vex {1.53 1.91 2.29 2.66 2.98}
     set output [model::run $root {*}[model::plusargs $parameters] +vex=[join $vex ,]]
     set model_codes [model::codes $output]
     if {[llength $model_codes] != [llength $vex]} {hpw::fail "the model gave [llength $model_codes] codes for [llength $vex] excess biases"}

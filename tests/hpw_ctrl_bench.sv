@@ -118,7 +118,7 @@ module hpw_ctrl_bench;
             above = width + dut.comparator.rise_delay(bias - dut.comparator.vref)
                     - dut.comparator.fall_delay(above);
             spad = above < 2.0 * avalanche_time ? above / 2.0 : avalanche_time;
-            bias = dut.comparator.vref + dut.quench.drop + dut.quench.slope * (above - spad);
+            bias = dut.quench.vex_for_time(dut.comparator.vref, above, spad);
         end
         return above;
     endfunction
@@ -130,7 +130,7 @@ module hpw_ctrl_bench;
         real above;
         above = time_above(width);
         hold = above < 2.0 * avalanche_time ? above / 2.0 : avalanche_time;
-        vex = dut.comparator.vref + dut.quench.drop + dut.quench.slope * (above - hold);
+        vex = dut.quench.vex_for_time(dut.comparator.vref, above, hold);
     endtask
 
     // Fire the bench SPAD once
@@ -270,13 +270,13 @@ module hpw_ctrl_bench;
     endtask
 
     // Freeze in the middle of every fine phase of one period
-    // The comparator's edge delays leave the ring at least about three stages
-    // past its held phase, so the earliest phases of period 0 are left out.
+    // EN pulses shorter than 1 ns are left out, as the comparator does not
+    // give them, and with them the earliest phases of period 0.
     task automatic fine_phases(string name, int period);
         real phase;
         for (int fine = 0; fine < 8; fine++) begin
             phase = 8 * period + fine + 0.5;
-            if (phase > 4.0 && time_above(width_for_phase(phase)) > 0.05)
+            if (phase > 4.0 && width_for_phase(phase) >= 1.0)
                 freeze_at($sformatf("%s fine %0d at period %0d", name, fine, period), phase);
         end
     endtask

@@ -35,7 +35,7 @@ proc ring_figures {stages freeze_phase} {
     set crossings [crossings_for $stages 16]
     set figures [dict create en_rise 1e-9]
     set n 1
-    foreach t $crossings {dict set figures crossing_$n $t; incr n}
+    foreach t $crossings {dict set figures crossing_$n [expr {$t - 1e-9}]; incr n}
     dict set figures en_fall [expr {[lindex $crossings end] + 0.6e-9}]
     dict set figures done_rise [expr {[lindex $crossings end] + 1.2e-9}]
     dict set figures wr_rise [expr {[lindex $crossings end] + 5.2e-9}]
@@ -73,6 +73,16 @@ check "ring timing: a later freeze reads later" [dict get $late freeze] 0.775 1e
 check_error "ring timing: missing frozen pair" {
     model::ring_timing [dict remove [ring_figures $even 0.5] frozen_2]
 }
+
+# Anode step: 0.05 V at 1.5 V and 0.08 V at 3.0 V, at 0.0326 V/ns and 0.5 ns on
+proc above_for {vex drop} { expr {0.5e-9 + ($vex - $drop - 1.1) / 0.0326 * 1e-9} }
+lassign [model::anode_drop 0.0326 1.1 [list 1.5 [above_for 1.5 0.05]] [list 3.0 [above_for 3.0 0.08]] 0.5e-9] drop gain
+check "anode drop: intercept" $drop 0.02 1e-9
+check "anode drop: gain" $gain 0.02 1e-9
+check_error "anode drop: avalanches in the wrong order" {
+    model::anode_drop 0.0326 1.1 [list 3.0 [above_for 3.0 0.08]] [list 1.5 [above_for 1.5 0.05]] 0.5e-9
+}
+check_error "anode drop: garbled time" {model::anode_drop 0.0326 1.1 {1.5 x} {3.0 5e-8} 0.5e-9}
 
 # Plus-arguments
 check "plusargs: stages and a value" [model::plusargs [dict create stages $even start 1.0]] \
