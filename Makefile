@@ -3,7 +3,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all rtl sim test unit signoff layout layout-png clean
+.PHONY: all rtl sim test unit signoff layout layout-png flow clean
 
 all: rtl
 
@@ -41,13 +41,19 @@ layout-png: doc/hpw_core.png
 doc/hpw_core.png: build/layout/hpw_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/hpw_core.gds $@
 
+# Place and route the conversion control
+flow: build/flow/hpw_ctrl.routed.v
+
+build/flow/hpw_ctrl.routed.v: rtl/hpw_ctrl.sv $(wildcard flow/*) scripts/logic_flow.tcl
+	tclsh scripts/logic_flow.tcl build/flow
+
 # Project tests, then sign-off of every configuration
 test: unit layout signoff
 
 unit: rtl
 	tclsh tests/run.tcl
 
-signoff: rtl layout
+signoff: rtl layout flow
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

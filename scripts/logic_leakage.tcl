@@ -1,21 +1,90 @@
-# Logic leakage from Liberty
-# Synthesises rtl/hpw_ctrl.sv with Yosys onto the kit's cells and sums each
-# cell's cell_leakage_power, for every Liberty view given, in uA at that
-# view's supply. The synthesised netlist has no clock tree, buffers or fill,
-# so the sum stands in for the routed netlist until the logic flow exists.
+# Logic leakage of the routed netlist
 
 namespace eval leakage {}
 
-# Cell counts from Yosys's stat report
-proc leakage::cell_counts {text} {
-    set counts [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*(\d+)\s+(sg13g2_\w+)\s*$} $line -> count cell]} {
-            dict incr counts $cell $count
+proc leakage::fail {message} {
+    return -code error "leakage: $message"
+}
+
+proc leakage::slurp {path} {
+    if {![file exists $path]} {leakage::fail "$path does not exist"}
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    return $text
+}
+
+# Expand a declaration's names into single bits
+proc leakage::bits {range names} {
+    set out {}
+    foreach name [split $names ","] {
+        set name [string trim $name]
+        if {$name eq ""} continue
+        if {$range eq ""} {
+            lappend out $name
+            continue
+        }
+        lassign [split [string trim $range {[] }] ":"] high low
+        set step [expr {$high >= $low ? -1 : 1}]
+        for {set bit $high} {$bit != $low + $step} {incr bit $step} {
+            lappend out "$name\[$bit\]"
         }
     }
-    if {[dict size $counts] == 0} {
-        return -code error "leakage: the stat report lists no kit cells"
+    return $out
+}
+
+# Turn a net reference into its name: escaped names lose the backslash
+proc leakage::net_name {text} {
+    set text [string trim $text]
+    if {[string index $text 0] eq "\\"} {
+        return [string range $text 1 end]
+    }
+    return $text
+}
+
+# Read a flat gate-level netlist: ports, instances and simple assigns
+proc leakage::read_netlist {text} {
+    regsub -all {/\*.*?\*/} $text "" text
+    regsub -all -line {//.*$} $text "" text
+    if {[llength [regexp -all -inline {\mmodule\s} $text]] > 1} {
+        leakage::fail "the netlist has more than one module; it must be flat"
+    }
+    if {![regexp {module\s+(\S+)\s*\((.*?)\)\s*;(.*)endmodule} $text -> top - body]} {
+        leakage::fail "the netlist has no module ... endmodule"
+    }
+    set inputs {}
+    set outputs {}
+    set aliases {}
+    set instances {}
+    foreach statement [split $body ";"] {
+        set statement [string trim $statement]
+        if {$statement eq ""} continue
+        if {[regexp {^(input|output)\s*(\[[^\]]*\])?\s*(.*)$} $statement -> kind range names]} {
+            set bits [leakage::bits $range $names]
+            if {$kind eq "input"} {lappend inputs {*}$bits} else {lappend outputs {*}$bits}
+        } elseif {[regexp {^wire\s} $statement]} {
+            continue
+        } elseif {[regexp {^assign\s+(\S+)\s*=\s*(\S+)$} $statement -> left right]} {
+            lappend aliases [leakage::net_name $left] [leakage::net_name $right]
+        } elseif {[regexp {^(\w+)\s+(\\\S+|\w+)\s*\((.*)\)$} $statement -> cell name connections]} {
+            set pins [dict create]
+            foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(([^()]*)\)} $connections] {
+                dict set pins $pin [leakage::net_name $net]
+            }
+            lappend instances [list $cell [leakage::net_name $name] $pins]
+        } else {
+            leakage::fail "cannot read the netlist statement '[string range $statement 0 60]'"
+        }
+    }
+    if {[llength $instances] == 0} {leakage::fail "the netlist of $top has no cell instances"}
+    return [dict create top $top inputs $inputs outputs $outputs aliases $aliases instances $instances]
+}
+
+# Count the instances of each cell
+proc leakage::netlist_counts {netlist} {
+    set counts [dict create]
+    foreach instance [dict get $netlist instances] {
+        dict incr counts [lindex $instance 0]
     }
     return $counts
 }
@@ -23,7 +92,7 @@ proc leakage::cell_counts {text} {
 # Leakage power of every cell of a Liberty file, in W
 proc leakage::liberty_leakage {text} {
     if {![regexp {leakage_power_unit\s*:\s*"?1(pW|nW|uW)"?} $text -> unit]} {
-        return -code error "leakage: no leakage_power_unit of 1pW, 1nW or 1uW"
+        leakage::fail "no leakage_power_unit of 1pW, 1nW or 1uW"
     }
     set scale [dict get {pW 1e-12 nW 1e-9 uW 1e-6} $unit]
     set power [dict create]
@@ -37,7 +106,7 @@ proc leakage::liberty_leakage {text} {
         }
     }
     if {[dict size $power] == 0} {
-        return -code error "leakage: no cell_leakage_power in the Liberty text"
+        leakage::fail "no cell_leakage_power in the Liberty text"
     }
     return $power
 }
@@ -45,12 +114,12 @@ proc leakage::liberty_leakage {text} {
 # Sum the leakage current of a netlist, in uA
 proc leakage::sum_ua {counts power volts} {
     if {![string is double -strict $volts] || $volts <= 0} {
-        return -code error "leakage: supply '$volts' is not a positive number"
+        leakage::fail "supply '$volts' is not a positive number"
     }
     set total 0.0
     dict for {cell count} $counts {
         if {![dict exists $power $cell]} {
-            return -code error "leakage: cell $cell has no leakage in the Liberty view"
+            leakage::fail "cell $cell has no leakage in the Liberty view"
         }
         set total [expr {$total + $count * [dict get $power $cell]}]
     }
@@ -60,34 +129,14 @@ proc leakage::sum_ua {counts power volts} {
 # Supply voltage of a Liberty view
 proc leakage::liberty_volts {text} {
     if {![regexp {nom_voltage\s*:\s*([0-9.]+)\s*;} $text -> volts]} {
-        return -code error "leakage: no nom_voltage in the Liberty text"
+        leakage::fail "no nom_voltage in the Liberty text"
     }
     return $volts
 }
 
-proc leakage::slurp {path} {
-    if {![file exists $path]} {return -code error "leakage: $path does not exist"}
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
-    return $text
-}
-
-# Synthesise and report the largest sum over the views
-proc leakage::run {rtl work views} {
-    file mkdir $work
-    set script [file join $work synth.ys]
-    set report [file join $work stat.txt]
-    set handle [open $script w]
-    puts $handle "read_slang $rtl --top hpw_ctrl"
-    puts $handle "synth -top hpw_ctrl"
-    puts $handle "dfflibmap -liberty [lindex $views 0]"
-    puts $handle "abc -liberty [lindex $views 0]"
-    puts $handle "opt_clean"
-    puts $handle "tee -o $report stat"
-    close $handle
-    exec env TMPDIR=/tmp yosys -q -s $script > [file join $work yosys.log] 2>@1
-    set counts [leakage::cell_counts [leakage::slurp $report]]
+# Report the largest library sum over the views
+proc leakage::library_ua {netlist views} {
+    set counts [leakage::netlist_counts $netlist]
     set worst 0.0
     foreach view $views {
         set text [leakage::slurp $view]
@@ -96,4 +145,109 @@ proc leakage::run {rtl work views} {
         set worst [expr {max($worst, $current)}]
     }
     return $worst
+}
+
+# Pin order of every subcircuit in a SPICE library
+proc leakage::subckt_pins {text} {
+    regsub -all {\n\+} $text " " text
+    set pins [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
+            dict set pins $name [lsearch -all -inline -not -regexp [split [string trim $rest]] {=|^$}]
+        }
+    }
+    if {[dict size $pins] == 0} {leakage::fail "the SPICE library defines no subcircuits"}
+    return $pins
+}
+
+# SPICE node of a net, named once, after any assign
+proc leakage::node {net nodes_var used_var aliases} {
+    upvar 1 $nodes_var nodes $used_var used
+    set hops 0
+    while {[dict exists $aliases $net]} {
+        set net [dict get $aliases $net]
+        if {[incr hops] > 100} {leakage::fail "the assigns of net $net form a loop"}
+    }
+    if {$net eq "1'b0"} {return 0}
+    if {$net eq "1'b1"} {return vdd_logic}
+    if {[dict exists $nodes $net]} {return [dict get $nodes $net]}
+    regsub -all {[^A-Za-z0-9_]} $net _ base
+    set name n_$base
+    set suffix 1
+    while {[dict exists $used $name]} {set name n_${base}_[incr suffix]}
+    dict set used $name 1
+    dict set nodes $net $name
+    return $name
+}
+
+# One subcircuit call, its nodes in the library's pin order
+proc leakage::call {name cell pins nodes} {
+    if {![dict exists $pins $cell]} {leakage::fail "cell $cell has no subcircuit in the SPICE library"}
+    dict for {pin node} $nodes {
+        if {$pin ni [dict get $pins $cell]} {leakage::fail "$cell has no pin $pin in the SPICE library"}
+    }
+    set line $name
+    foreach pin [dict get $pins $cell] {
+        if {![dict exists $nodes $pin]} {leakage::fail "pin $pin of $name ($cell) is not connected"}
+        append line " [dict get $nodes $pin]"
+    }
+    return "$line $cell"
+}
+
+# Deck body that holds the netlist at fixed input levels for an operating point
+# Each output drives a buffer on a supply of its own, so that the load's gate
+# leakage is seen but not counted.
+proc leakage::spice_body {netlist pins library vdd levels} {
+    set nodes [dict create]
+    set used [dict create 0 1 vdd_logic 1 vdd_load 1]
+    set aliases [dict create {*}[dict get $netlist aliases]]
+    set out [list ".include $library" "vvdd vdd_logic 0 $vdd" "vload vdd_load 0 $vdd"]
+
+    # Drive the inputs
+    foreach input [dict get $netlist inputs] {
+        if {![dict exists $levels $input]} {leakage::fail "no power-down level for input $input"}
+        set level [expr {[dict get $levels $input] ? $vdd : 0}]
+        set node [leakage::node $input nodes used $aliases]
+        lappend out "vin_[string map {[ _ ] {}} $input] $node 0 $level"
+    }
+
+    # Place the cells, with a node of its own on every open pin
+    set index 0
+    set open 0
+    foreach instance [dict get $netlist instances] {
+        lassign $instance cell - connections
+        set map [dict create VDD vdd_logic VSS 0]
+        dict for {pin net} $connections {
+            if {$net eq ""} {
+                dict set map $pin open_[incr open]
+            } else {
+                dict set map $pin [leakage::node $net nodes used $aliases]
+            }
+        }
+        if {[dict exists $pins $cell]} {
+            foreach pin [dict get $pins $cell] {
+                if {![dict exists $map $pin]} {dict set map $pin open_[incr open]}
+            }
+        }
+        lappend out [leakage::call x[incr index] $cell $pins $map]
+    }
+
+    # Load the outputs and print their levels
+    set probes {}
+    set count 0
+    foreach output [dict get $netlist outputs] {
+        set node [leakage::node $output nodes used $aliases]
+        incr count
+        set map [dict create A $node X load_$count VDD vdd_load VSS 0]
+        lappend out [leakage::call xload$count sg13g2_buf_1 $pins $map]
+        lappend probes "let out_$count = v($node)"
+        lappend probes "echo \"output_[string map {[ _ ] {}} $output] = \$&out_$count\""
+    }
+
+    # Take the operating point
+    lappend out ".control" "op" "let logic_spice_ua = -i(vvdd) * 1e6"
+    lappend out "echo \"logic_spice_ua = \$&logic_spice_ua\""
+    lappend out {*}$probes
+    lappend out "echo \"deck_done = 1\"" ".endc"
+    return [join $out "\n"]
 }

@@ -414,14 +414,48 @@ proc bench::power {trim_code} {
 }
 
 proc bench::powerdown {trim_code} {
+    variable root; variable corner; variable vdd
+    set routed [file join $root build flow hpw_ctrl.routed.v]
+    if {![file exists $routed]} {hpw::fail "$routed is missing; run make flow"}
+    set netlist [leakage::read_netlist [leakage::slurp $routed]]
     bench::compile_logic
-    set figures [bench::run_deck powerdown "whole-circuit power-down" [bench::body benches/powerdown.sp $trim_code]]
+    set decks [list [list powerdown "whole-circuit power-down" [bench::body benches/powerdown.sp $trim_code]]]
+
+    # Simulate the whole routed netlist at one operating point, because the resets hold every register in power-down
+    set simulated [expr {$corner eq "ff_hot"}]
+    if {$simulated} {
+        set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+        set pins [leakage::subckt_pins [leakage::slurp $library]]
+        set levels [dict create enable 0 rst_n 1 clk 0 ck0 0 ck2 1 busy 0 wr 0 ack 0 en 0]
+        foreach bit {0 1 2 3 4 5 6 7} level {0 1 1 1 1 0 0 0} {dict set levels q\[$bit\] $level}
+        set body [leakage::spice_body $netlist $pins $library $vdd $levels]
+        lappend decks [list logic_leakage "routed logic in power-down" $body]
+    }
+    set results [bench::run_decks $decks]
+    set figures [lindex $results 0]
     set analog [hpw::figure $figures analog_ua]
-    variable root; variable dir
+
+    # Sum the library leakage of every routed cell
     set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     set views [list [file join $lib sg13g2_stdcell_fast_1p32V_m40C.lib] [file join $lib sg13g2_stdcell_slow_1p08V_125C.lib]]
-    bench::note "summing the logic's library leakage"
-    set logic [leakage::run [file join $root rtl hpw_ctrl.sv] [file join $dir leakage] $views]
+    set counts [leakage::netlist_counts $netlist]
+    bench::note "summing the library leakage of [tcl::mathop::+ {*}[dict values $counts]] routed cells"
+    set logic [leakage::library_ua $netlist $views]
+    bench::emit logic_library_ua $logic
+
+    # Check the simulated state and take the larger figure
+    if {$simulated} {
+        set simulation [lindex $results 1]
+        foreach output [dict get $netlist outputs] {
+            set name output_[string map {[ _ ] {}} $output]
+            if {[hpw::figure $simulation $name] > $vdd / 2} {
+                hpw::fail "$output is high in the simulated power-down state"
+            }
+        }
+        set spice [hpw::figure $simulation logic_spice_ua]
+        bench::emit logic_spice_ua $spice
+        set logic [expr {max($logic, $spice)}]
+    }
     bench::emit current_ua [expr {$analog + $logic}]
     bench::emit logic_ua $logic
     bench::emit analog_ua $analog
@@ -429,11 +463,34 @@ proc bench::powerdown {trim_code} {
     bench::emit vddh_ua [hpw::figure $figures vddh_ua]
 }
 
+# Place and route the logic, and pass the flow's figures through
+proc bench::flow {} {
+    variable root
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        hpw::fail "SIGNOFF_DIR is not set; run this through signoff"
+    }
+    set work [file join $::env(SIGNOFF_DIR) flow]
+    set pipe [open "| [list tclsh [file join $root scripts logic_flow.tcl] $work] 2>@1" r]
+    set text ""
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        flush stdout
+        append text $line "\n"
+    }
+    if {[catch {close $pipe}]} {hpw::fail "the logic flow failed"}
+    set figures [hpw::parse_figures $text]
+    foreach name {setup_slack_ns hold_slack_ns route_violations} {hpw::figure $figures $name}
+}
+
 proc bench::main {argv} {
     if {[llength $argv] != 1} {hpw::fail "usage: tclsh scripts/run_bench.tcl BENCH"}
     set name [lindex $argv 0]
-    set benches {chain wake inl readback power powerdown startup sim}
+    set benches {chain wake inl readback power powerdown startup sim flow}
     if {$name ni $benches} {hpw::fail "unknown bench '$name'; one of: $benches"}
+    if {$name eq "flow"} {
+        bench::flow
+        return
+    }
     bench::setup
     set trim_code [bench::trim]
     switch -- $name {
