@@ -3,7 +3,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all rtl model model-run sim test unit signoff layout layout-png clean
+.PHONY: all rtl model model-run sim test unit signoff layout layout-png flow clean
 
 all: rtl model
 
@@ -64,13 +64,19 @@ layout-png: doc/hpw_core.png
 doc/hpw_core.png: build/layout/hpw_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/hpw_core.gds $@
 
+# Place and route the conversion control
+flow: build/flow/hpw_ctrl.routed.v
+
+build/flow/hpw_ctrl.routed.v: rtl/hpw_ctrl.sv $(wildcard flow/*) scripts/logic_flow.tcl
+	tclsh scripts/logic_flow.tcl build/flow
+
 # Project tests, then sign-off of every configuration
 test: unit layout signoff
 
 unit: rtl model
 	tclsh tests/run.tcl
 
-signoff: rtl model layout
+signoff: rtl model layout flow
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
