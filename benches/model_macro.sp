@@ -27,10 +27,12 @@ cwire anode 0 30f
 * A long avalanche at 3.0 V with the core armed, then a short one at 1.5 V
 * after arm has cleared the core. They come as late after enable as the
 * whole-circuit conversions do, because the ring's bias lines settle for some
-* 500 ns.
+* 500 ns, and the short one finds the anode at ground for 80 ns, as a
+* conversion after another does: with only 10 ns there, the sink's mirror was
+* still leaving triode and the EN width came out 0.5 ns longer.
 .param vex_long=3.0 vex_short=1.5
 vvex vex_s 0 pwl(0 {vex_long} 720n {vex_long} 721n {vex_short})
-vtrig trig 0 pwl(0 0 650n 0 650.05n 1 650.5n 1 650.55n 0 750n 0 750.05n 1 750.5n 1 750.55n 0)
+vtrig trig 0 pwl(0 0 650n 0 650.05n 1 650.5n 1 650.55n 0 820n 0 820.05n 1 820.5n 1 820.55n 0)
 varm arm_s 0 pwl(0 0 600n 0 600.1n {vdd} 730n {vdd} 730.1n 0 740n 0 740.1n {vdd})
 rarm arm_s arm 1k
 
@@ -50,7 +52,7 @@ set num_threads=1
 save v(anode) v(vref) v(vex_s) v(en) v(done) v(wr) v(ck0) v(ck2) v(vdd)
 + v(xm.xcore.ph0) v(xm.xcore.ph1) v(xm.xcore.ph2) v(xm.xcore.ph3)
 + v(xm.xcore.ph4) v(xm.xcore.ph5) v(xm.xcore.ph6) v(xm.xcore.ph7)
-tran 100p 770n 0 10n
+tran 100p 840n 0 10n
 let half = vecmax(v(vdd)) / 2
 
 * fit the anode ramp between 2.9 and 1.15 V
@@ -69,12 +71,12 @@ echo "measuring the comparator"
 let over = v(anode) - v(vref)
 meas tran up_1 when over=0 rise=1 td=640n
 meas tran down_1 when over=0 fall=1 td=650.6n
-meas tran up_2 when over=0 rise=1 td=745n
-meas tran down_2 when over=0 fall=1 td=750.6n
+meas tran up_2 when over=0 rise=1 td=815n
+meas tran down_2 when over=0 fall=1 td=820.6n
 meas tran en_up_1 when v(en)=$&half rise=1 td=640n
 meas tran en_down_1 when v(en)=$&half fall=1 td=650.6n
-meas tran en_up_2 when v(en)=$&half rise=1 td=745n
-meas tran en_down_2 when v(en)=$&half fall=1 td=750.6n
+meas tran en_up_2 when v(en)=$&half rise=1 td=815n
+meas tran en_down_2 when v(en)=$&half fall=1 td=820.6n
 let rise_long = en_up_1 - up_1
 let rise_short = en_up_2 - up_2
 let fall_long = en_down_1 - down_1

@@ -1,0 +1,15 @@
+# Logic leakage at ff and 85 C
+
+## Cause
+
+The kit's standard-cell Liberty views stop at ff and -40 C and at ss and 125 C, so the logic's power-down leakage at ff_hot (ff, 1.32 V, 85 C) has no library figure. Simulated from the kit's SPICE netlists of the cells, in the power-down state (enable low, all flops reset, ck2 and q1 to q4 high as the held ring leaves them), the routed netlist of 315 cells leaks 2.26 uA at ff_hot, ten times the library sum of 0.224 uA from the slow view. Flip-flops take 0.71 uA, buffers 0.68 uA and the rest of the logic 0.86 uA. With the analog blocks' 0.43 uA the power-down current is 2.68 uA, against the specification's 1 uA at the fast corner and 85 C.
+
+The same deck at the views' own conditions lands within 7% of the library sums (0.0416 against 0.0446 uA at tt and 25 C, 0.0858 against 0.0895 at ff and -40 C, 0.218 against 0.224 at ss and 125 C), so the SPICE figure is taken as the logic's leakage at ff_hot.
+
+## Open
+
+No setting of the flow removes a factor of ten. The logic needs its supply cut in power-down, for example a header switch on its VDD with the macro's outputs clamped low, which is not built yet. The row stands in the pending list with this figure.
+
+## Runs
+
+`signoff sim signoff/haapulsewidth.toml powerdown --corner ff_hot` on the extracted core and the routed netlist of `make flow`.
