@@ -3,7 +3,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all rtl model model-run sim test unit signoff layout layout-png clean
+.PHONY: all rtl model model-run sim test unit signoff layout layout-png plots clean
 
 all: rtl model
 
@@ -63,6 +63,12 @@ layout-png: doc/hpw_core.png
 
 doc/hpw_core.png: build/layout/hpw_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/hpw_core.gds $@
+
+# Draw the datasheet's plots from a whole sign-off run
+PLOT_RUN ?= build/signoff/haapulsewidth
+
+plots: model
+	tclsh scripts/plots.tcl $(PLOT_RUN) doc
 
 # Project tests, then sign-off of every configuration
 test: unit layout signoff
