@@ -6,6 +6,7 @@ source [file join $plot_root scripts model_runs.tcl]
 
 namespace eval plot {
     variable root $::plot_root
+    variable model [file join $::plot_root build model hpw_model]
     variable names {code_vs_width dnl_inl readback wake}
     variable width 700
     variable height 400
@@ -412,11 +413,16 @@ proc plot::model_parameters {figures path} {
             comparator_fall_short comparator_fall_long comparator_width_short comparator_width_long} {
         dict set parameters $name [plot::figure $figures $name $path]
     }
+
+    # Pass the anode step's growth with excess bias where the bench printed it
+    if {[dict exists $figures quench_drop_gain]} {
+        dict set parameters quench_drop_gain [dict get $figures quench_drop_gain]
+    }
     return $parameters
 }
 
 proc plot::code_vs_width {run outdir} {
-    variable root
+    variable model
     variable blue
     variable red
     set path [file join $run spec agreement tt command.log]
@@ -447,9 +453,11 @@ proc plot::code_vs_width {run outdir} {
     for {set width 1} {$width <= 260} {incr width 2} {lappend sweep $width}
     set arguments [model::plusargs [plot::model_parameters $figures $path]]
     puts "  .. running the model over [llength $sweep] EN widths"
-    if {[catch {model::run $root {*}$arguments +width=[join $sweep ,]} output]} {
-        plot::fail [regsub {^hpw: } $output {}]
+    if {![file executable $model]} {plot::fail "the model $model is not built; run make model"}
+    if {[catch {exec $model {*}$arguments +width=[join $sweep ,] 2>@1} output]} {
+        plot::fail "the model failed: $output"
     }
+    if {[regexp -line {^error:.*$} $output line]} {plot::fail "the model stopped: $line"}
     set model_widths {}
     set model_codes {}
     foreach {- width code} [regexp -all -inline -line {^width = (\S+) ns\s+vex = \S+ V\s+code = (\d+)$} $output] {
@@ -498,12 +506,11 @@ proc plot::dnl_inl {run outdir} {
     set result [plot::density [plot::read_hits $path]]
 
     # Reduce every mismatch sample
+    puts "  .. reading [llength $samples] mismatch samples"
     set sample_curves {}
     foreach folder $samples {
-        set sample [plot::density [plot::read_hits [file join $folder model_density.txt]]]
-        lappend sample_curves $sample
+        lappend sample_curves [plot::density [plot::read_hits [file join $folder model_density.txt]]]
     }
-    puts "  .. read [llength $samples] mismatch samples"
 
     set codes {}
     for {set k [dict get $result first]} {$k <= [dict get $result last]} {incr k} {lappend codes $k}
@@ -656,11 +663,14 @@ proc plot::main {argv} {
             set name [lindex $argv $k]
             if {$name ni $names} {plot::fail "--only takes one of: $names"}
             lappend selected $name
+        } elseif {$argument eq "--model"} {
+            incr k
+            variable model [file normalize [lindex $argv $k]]
         } else {
             lappend positional $argument
         }
     }
-    if {[llength $positional] != 2} {plot::fail "usage: tclsh scripts/plots.tcl RUN OUTDIR ?--only NAME?"}
+    if {[llength $positional] != 2} {plot::fail "usage: tclsh scripts/plots.tcl RUN OUTDIR ?--only NAME? ?--model BINARY?"}
     lassign $positional run outdir
     if {![file isdirectory $run]} {plot::fail "the run folder $run does not exist"}
     if {![file isdirectory [file join $run spec]]} {plot::fail "$run holds no spec folder of a signoff run"}

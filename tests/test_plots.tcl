@@ -56,6 +56,11 @@ check_error "figure: missing figure names itself" {plot::figure $figures code_85
 if {[catch {plot::figure $figures code_85c_3v5 command.log} message]} {
     check "figure: message names the figure" [string match "*code_85c_3v5*" $message] 1
 }
+set parameters [dict create stage0_ps 245.0 start 1.08]
+check_error "model: missing parameter" {plot::model_parameters $parameters command.log}
+if {[catch {plot::model_parameters $parameters command.log} message]} {
+    check "model: message names the parameter" [string match "*'stage1_ps'*" $message] 1
+}
 check_error "file: missing log" {plot::log_figures [file join $cases plots_run spec readback ss_cold command.log]}
 
 # The script as run from make
