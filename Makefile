@@ -3,7 +3,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all rtl model model-run sim test unit signoff layout layout-png flow clean
+.PHONY: all rtl model model-run sim test unit signoff layout layout-png flow plots clean
 
 all: rtl model
 
@@ -70,17 +70,30 @@ flow: build/flow/hpw_ctrl.routed.v
 build/flow/hpw_ctrl.routed.v: rtl/hpw_ctrl.sv $(wildcard flow/*) scripts/logic_flow.tcl
 	tclsh scripts/logic_flow.tcl build/flow
 
+# Draw the datasheet's plots from a whole sign-off run
+PLOT_RUN ?= build/signoff/haapulsewidth
+
+plots: model
+	tclsh scripts/plots.tcl $(PLOT_RUN) doc
+
 # Project tests, then sign-off of every configuration
-test: unit layout signoff
+# The builds, the tests and the sign-off runs go side by side, four jobs at most.
+# hpw_core needs only the layout, so its run starts while the flow still runs.
+test:
+	$(MAKE) -j4 unit signoff
 
 unit: rtl model
 	tclsh tests/run.tcl
 
-signoff: rtl model layout flow
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-hpw_core: layout
+	@echo "== signoff run signoff/hpw_core.toml"
+	signoff run signoff/hpw_core.toml
+
+signoff-%: rtl model layout flow
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build
