@@ -11,8 +11,8 @@ module hpw_quench_model (
     output real  anode_slope
 );
     real slope = 0.0326;        // V/ns
-    real drop = 0.045;          // V, step down as the SPAD stops, at 0 V excess bias
-    real drop_gain = 0.0171;    // V/V, its growth with the excess bias
+    real drop = 0.0484;         // V, step down as the SPAD stops, at 0 V excess bias
+    real drop_gain = 0.0159;    // V/V, its growth with the excess bias
     int  ramp = 0;
     int  empty = 0;
 
@@ -64,13 +64,13 @@ module hpw_comparator_model (
     output logic en
 );
     real vref = 1.1;
-    real rise_short = 1.38;         // ns, at overdrive_short
-    real rise_long = 0.62;          // ns, at overdrive_long
-    real overdrive_short = 0.15;    // V
+    real rise_short = 1.146;        // ns, at overdrive_short
+    real rise_long = 0.617;         // ns, at overdrive_long
+    real overdrive_short = 0.4;     // V
     real overdrive_long = 1.9;      // V
     real fall_short = 1.1;          // ns, at width_short
     real fall_long = 1.1;           // ns, at width_long
-    real width_short = 3.07;        // ns above VREF
+    real width_short = 10.55;       // ns above VREF
     real width_long = 55.8;
 
     logic    above = 1'b0;
@@ -139,7 +139,7 @@ module hpw_core_model (
 );
     real stage [8];
     real start = 1.085;         // en rising to the release at phase 4
-    real freeze = 0.994;        // en falling to the frozen phase
+    real freeze = 1.002;        // en falling to the frozen phase
     real done_delay = 1.019;    // en falling to done
     real wr_delay = 4.565;      // done to wr
     real latch_delay = 0.6;     // done to the latch outputs

@@ -21,18 +21,20 @@ module hpw_model_run;
     always @(negedge en) en_width = $realtime - en_rise;
 
     // Excess bias that gives an EN width, from the model's own parameters
-    // The rise delay depends on the excess bias and the fall delay on the width
-    // above VREF, so the two are found together.
+    // The rise delay follows the excess bias and the fall delay the time above
+    // VREF, and the EN width grows with that time, so it is found by bisection.
     function automatic real vex_for_width(real width);
-        real above, bias;
-        above = width;
-        bias = dut.comparator.vref + 1.0;
-        repeat (8) begin
-            above = width + dut.comparator.rise_delay(bias - dut.comparator.vref)
-                    - dut.comparator.fall_delay(above);
+        real low, high, above, bias;
+        low = hold;
+        high = width + 20.0;
+        repeat (60) begin
+            above = (low + high) / 2.0;
             bias = dut.quench.vex_for_time(dut.comparator.vref, above, hold);
+            if (above + dut.comparator.fall_delay(above)
+                - dut.comparator.rise_delay(bias - dut.comparator.vref) < width) low = above;
+            else high = above;
         end
-        return bias;
+        return dut.quench.vex_for_time(dut.comparator.vref, above, hold);
     endfunction
 
     // Read a comma-separated list of numbers

@@ -474,11 +474,13 @@ proc bench::density {} {
     set stages [model::stage_delays $crossings]
     for {set k 0} {$k < 8} {incr k} {bench::emit stage${k}_ps [expr {[lindex $stages $k] * 1e3}]}
 
-    # Ramp the EN width from 1.5 ns past full scale, 17 steps an LSB
+    # Ramp the EN width from 1.5 ns past full scale, 17.37 steps an LSB
     # The quench and comparator keep the model's typical parameters: the ramp
-    # is set in EN width, and they only map it to an excess bias.
+    # is set in EN width, and they only map it to an excess bias. A whole
+    # number of steps to the period would put the ramp in step with the ring,
+    # so every code would get the same count whatever its width.
     set mean [expr {[tcl::mathop::+ {*}$stages] / 8.0}]
-    set step [expr {$mean / 17.0}]
+    set step [expr {$mean / 17.37}]
     set to [expr {1030 * $mean}]
     bench::note "running the model over [expr {round(($to - 1.5) / $step)}] widths"
     set started [clock milliseconds]

@@ -109,16 +109,18 @@ module hpw_ctrl_bench;
 
     // Find how long the anode must stay above VREF for an EN width
     // The rise delay follows the excess bias and the fall delay the time above
-    // VREF, so both are found together.
+    // VREF, and the EN width grows with that time, so it is found by bisection.
     function automatic real time_above(real width);
-        real above, bias, spad;
-        above = width;
-        bias = dut.comparator.vref + 1.0;
-        repeat (8) begin
-            above = width + dut.comparator.rise_delay(bias - dut.comparator.vref)
-                    - dut.comparator.fall_delay(above);
+        real low, high, above, bias, spad;
+        low = 0.0;
+        high = width + 20.0;
+        repeat (60) begin
+            above = (low + high) / 2.0;
             spad = above < 2.0 * avalanche_time ? above / 2.0 : avalanche_time;
             bias = dut.quench.vex_for_time(dut.comparator.vref, above, spad);
+            if (above + dut.comparator.fall_delay(above)
+                - dut.comparator.rise_delay(bias - dut.comparator.vref) < width) low = above;
+            else high = above;
         end
         return above;
     endfunction
