@@ -325,3 +325,58 @@ corners. Entries 32 to 36 are the causes found in those runs and their repairs.
      - serious
      - None yet: the same buffered bias line would settle in tens of nanoseconds.
      - pending (function, wake_code_change)
+
+Model and logic
+---------------
+
+The real-number model, the logic's bench around it and the stock OpenROAD flow were run
+against the specification's model and logic rows. Entries 39 to 43 are the faults found
+there, each with the failing case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - With the clock buffers 0.3 of a stage early, a ring frozen at phase 1023.85 (EN
+       width 251.243 ns) reads 1023 where 1019 is due: the counter's overflow flag
+       saturates the code from the raw count, ahead of the one-count correction (note 61).
+     - minor
+     - The 128th period sets an eighth count bit, and only a ck0 edge after it sets
+       ``overflow``.
+     - logic_bench
+   * - 40
+     - In the first model an avalanche while EN is high did not extend EN under Icarus 13:
+       a waiting thread of a forked automatic task read a later call's argument. A 20 ns
+       pulse with a second avalanche 8 ns later gave 20.0 ns of EN, not 28 ns (note 62).
+     - serious
+     - Every delayed event of the model is a nonblocking assignment of its own number,
+       checked when it lands; the model has no ``fork``.
+     - logic_bench (afterpulses)
+   * - 41
+     - The decode synthesised as written is 4.58 ns deep at the slow corner against a
+       write budget of 1.97 ns; the flow misses setup by 2.55 ns (note 63).
+     - serious
+     - ABC collapses the 17-input decode before mapping; 315 cells, setup slack 0.131 ns.
+     - logic_setup_slack
+   * - 42
+     - Simulated from the kit's SPICE at ff and 85 C, the routed logic leaks 2.26 uA in
+       power-down, ten times its slow Liberty view, so the power-down current is 2.68 uA
+       against 1 uA (note 64).
+     - serious
+     - None yet: a switch on the logic's supply, cut in power-down, with the outputs
+       clamped low.
+     - pending (power_down_current)
+   * - 43
+     - The model's first calibration took the short avalanche 10 ns after the long one's
+       anode reached ground, while the sink's mirror was still leaving triode; its EN came
+       out 0.5 ns longer than in a conversion that follows another, and the model read 3
+       LSB high at 1.53 V.
+     - minor
+     - The short avalanche finds the anode at ground for 80 ns, as in the whole circuit;
+       the model then agrees within 1 LSB.
+     - model_agreement

@@ -72,10 +72,12 @@ proc flow::cpu_seconds {text} {
 
 # Run ORFS with its outputs under work, and print its steps as they start
 # make runs from work, so that files the tools leave in their working folder
-# land there and not in FLOW_HOME.
+# land there and not in FLOW_HOME. The flow's make must not join the job server
+# of a make that called this script: run in parallel, its floorplan steps race.
 proc flow::run_orfs {work} {
     variable root
-    set command [list env time -f {flow CPU time: user %U sys %S} make --file=[file join $::env(FLOW_HOME) Makefile] \
+    set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        time -f {flow CPU time: user %U sys %S} make --file=[file join $::env(FLOW_HOME) Makefile] \
         FLOW_HOME=$::env(FLOW_HOME) WORK_HOME=$work \
         DESIGN_CONFIG=[file join $root flow config.mk] NUM_CORES=2]
     set log [open [file join $work flow.log] w]
