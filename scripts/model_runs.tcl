@@ -139,7 +139,8 @@ proc model::hits {output} {
     return $hits
 }
 
-# Code-density DNL and INL in LSB over the codes inside the ramp
+# Code-density DNL and INL in LSB over the codes inside the ramp, the worst of
+# each and each code's (dnl_codes, inl_codes)
 # The first and last codes with hits are end bins that the ramp covers only in
 # part, and 1023 holds everything past full scale, so all three are dropped.
 # Every code in between must have been hit.
@@ -162,13 +163,18 @@ proc model::density {hits} {
     set inl 0.0
     set worst_inl 0.0
     set worst_dnl 0.0
+    set dnl_codes {}
+    set inl_codes {}
     set fewest [lindex $hits $first]
     for {set k $first} {$k <= $last} {incr k} {
         set dnl [expr {[lindex $hits $k] / $mean - 1}]
         set inl [expr {$inl + $dnl}]
+        lappend dnl_codes $dnl
+        lappend inl_codes $inl
         if {abs($dnl) > abs($worst_dnl)} {set worst_dnl $dnl}
         if {abs($inl) > abs($worst_inl)} {set worst_inl $inl}
         set fewest [expr {min($fewest, [lindex $hits $k])}]
     }
-    return [dict create inl $worst_inl dnl $worst_dnl first $first last $last mean $mean fewest $fewest]
+    return [dict create inl $worst_inl dnl $worst_dnl first $first last $last mean $mean fewest $fewest \
+        dnl_codes $dnl_codes inl_codes $inl_codes]
 }

@@ -99,29 +99,10 @@ proc plot::readback_errors {vex codes} {
 }
 
 # Turn code-density hits into DNL and INL in LSB for each code
-# The first and last codes with hits and code 1023 are dropped.
 proc plot::density {hits} {
-    if {[llength $hits] != 1024} {plot::fail "need hits for 1024 codes, got [llength $hits]"}
-    set codes {}
-    for {set k 0} {$k < 1023} {incr k} {
-        if {[lindex $hits $k] > 0} {lappend codes $k}
-    }
-    if {[llength $codes] < 3} {plot::fail "fewer than three codes have hits"}
-    set first [expr {[lindex $codes 0] + 1}]
-    set last [expr {[lindex $codes end] - 1}]
-    set total 0
-    for {set k $first} {$k <= $last} {incr k} {incr total [lindex $hits $k]}
-    set mean [expr {double($total) / ($last - $first + 1)}]
-    set dnl {}
-    set inl {}
-    set sum 0.0
-    for {set k $first} {$k <= $last} {incr k} {
-        set value [expr {[lindex $hits $k] / $mean - 1}]
-        set sum [expr {$sum + $value}]
-        lappend dnl $value
-        lappend inl $sum
-    }
-    return [dict create first $first last $last mean $mean dnl $dnl inl $inl]
+    if {[catch {model::density $hits} result]} {plot::fail [regsub {^hpw: } $result {}]}
+    return [dict create first [dict get $result first] last [dict get $result last] \
+        mean [dict get $result mean] dnl [dict get $result dnl_codes] inl [dict get $result inl_codes]]
 }
 
 proc plot::read_hits {path} {
