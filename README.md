@@ -15,13 +15,13 @@ At an avalanche the anode rises to the excess bias Vex. A constant-current quenc
                           (one current, trim[2:0])    arm <---+
 ```
 
-Every block is transistors on IHP SG13G2. The core (hpw_core: the ring, its gating, the eight latches, the flags, the clock buffers and the write delay) is drawn in Magic by `layout/hpw_core.tcl`, and every whole-circuit bench simulates its extracted layout; the bias, the quench sink and the comparator are simulated from their schematics. The real-number model, the logic's own benches and its OpenROAD flow, and the datasheet are still to come.
+Every block is transistors on IHP SG13G2. The core (hpw_core: the ring, its gating, the eight latches, the flags, the clock buffers and the write delay) is drawn in Magic by `layout/hpw_core.tcl`, and every whole-circuit bench simulates its extracted layout; the bias, the quench sink and the comparator are simulated from their schematics. The conversion control is placed and routed by the kit's stock OpenROAD flow, and a real-number model of the macro carries the full-scale linearity and the logic's own bench. The user's document is the datasheet, `doc/datasheet.rst`.
 
 ## Results
 
 Figures not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from the CI run `.ci/run` of commit 20ee13c on a clean clone (2026-12-21), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
+The figures come from the CI run `.ci/run` of commit c40b331 on a clean clone (2026-12-21), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -33,19 +33,26 @@ The figures come from the CI run `.ci/run` of commit 20ee13c on a clean clone (2
 | DNL of the phase intervals with the latches' offsets (LSB) | within 0.5 | 0.0070 | 0.0844 | 0.0091 | extracted | dnl |
 | DNL over 20 mismatch samples at tt (LSB) | within 0.5 | 0.052 (worst) | | | extracted | dnl |
 | INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.50 | 1.08 | 1.04 | extracted | inl |
+| code-density INL over the full scale, 20 mismatch samples at tt (LSB) | within 1.5 | 0.087 (worst) | | | model | density |
+| model against transistors, code at 1.53 to 2.98 V (LSB) | within 1 at tt | 1 | | | model, extracted | agreement |
 | excess-bias readback at -20 and 85 C (mV) | at most 60 | 27.9 | 36.6 | 19.0 | extracted | readback |
 | wake-up to the first code (ns) | at most 1000 | 635 | 635 | 635 | extracted | wake |
-| power-down current, both supplies (uA) | at most 1 at ff_hot | 0.26 | 0.26 | 0.68 | extracted | powerdown |
+| power-down current, both supplies (uA) | at most 1 at ff_hot | 0.247 | 0.239 | 2.75 | extracted, routed | powerdown |
 | analog power while converting (mW) | at most 0.9 at tt | 0.74 | 0.45 | 1.17 | extracted | power |
 | bias start-up, worst case (ns) | at most 1000 | 322 | 344 | 330 | schematic | startup |
 | bias current after start-up (uA) | at least 0.5 | 4.98 | 4.86 | 4.98 | schematic | startup |
 | comparator jitter, estimate from .noise (LSB rms) | below 0.5 (stretch) | 0.13 | 0.06 | 0.24 | extracted core, schematic comparator | jitter |
+| logic bench failures around the model | 0 | 0 | | | model | logic |
+| unknown outputs after reset | 0 | 0 | | | RTL | reset |
+| setup slack, slow and fast, 5% derate (ns) | at least 0 | 0.182 | | | routed | flow |
+| hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.126 | | | routed | flow |
+| router violations | 0 | 0 | | | routed | flow |
 | hv gate voltage (V) | at most 3.3 |  |  | 3.51 | extracted | wake |
 | hv drain-source voltage (V) | at most VDDH (3.6) |  |  | 3.76 | extracted | wake |
 | lv gate voltage (V) | at most 1.65 |  |  | 1.64 | extracted | wake |
 | lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.48 | extracted | wake |
 
-The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 300 ns pulse is overrange (code 1023) only where the stage delay is below 293 ps. The power-down current is the analog blocks from a transient plus the logic's library leakage, 0.249 uA, summed over a Yosys netlist of `rtl/hpw_ctrl.sv` with the larger of the fast and slow Liberty views; the routed netlist will replace it once the logic flow exists.
+The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 300 ns pulse is overrange (code 1023) only where the stage delay is below 293 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 325 cells of the routed netlist: 0.232 uA from the larger of the fast and slow Liberty views at every corner, and at ff_hot, where the kit has no Liberty view, 2.32 uA from an operating point of the routed netlist built from the kit's SPICE cells, which is the figure used (design note 64).
 
 The project's own rows:
 
@@ -68,7 +75,7 @@ The project's own rows:
 | EN width at 3.0 V over 20 mismatch samples at tt, largest (ns) | at most 64 | 58.04 | | | schematic | widths |
 | width span over 20 mismatch samples at tt, smallest (ns) | at least 40 | 43.72 | | | schematic | widths |
 
-The rows that CI ends with as open are in `signoff/pending` with their figures and causes. The largest is a drift of the ring's bias lines while the ring runs, as the switching couples into `iring` and `vbp` (design note 57): the period grows by about 2% over 200 ns of a conversion, which bends the code against the width (inl at ss_cold and ff_hot, and the 300 ns pulse at ss_cold among the chain's conversions). At ss_cold the ring's bias filter is also still settling at the first conversion after a release (function, wake_code_change). The stretch row for the converting power at every corner is missed at ff_hot (1.17 mW against 0.9). The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
+The rows that CI ends with as open are in `signoff/pending` with their figures and causes. The largest is a drift of the ring's bias lines while the ring runs, as the switching couples into `iring` and `vbp` (design note 57): the period grows by about 2% over 200 ns of a conversion, which bends the code against the width (inl at ss_cold and ff_hot, and the 300 ns pulse at ss_cold among the chain's conversions). At ss_cold the ring's bias filter is also still settling at the first conversion after a release (function, wake_code_change). The power-down current at ff_hot is missed by the routed logic's leakage at ff and 85 C, which needs a switch on the logic's supply (design note 64). The comparator's fold PMOS and the latches' outputs break the device ratings at ff_hot. The stretch rows for the converting power and the power-down current at every corner are missed at ff_hot (1.17 mW against 0.9, 2.75 uA against 1). The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
 
 ## Drawn core
 
@@ -77,6 +84,8 @@ The rows that CI ends with as open are in `signoff/pending` with their figures a
 `make layout` draws hpw_core from the kit's device generators into `build/layout/hpw_core.gds`, extracts it with `signoff extract` on `layout/extract.toml`, and merges parallel fingers with `scripts/merge_devices.tcl` into `build/extracted/hpw_core.merged.spice`, the netlist that both sign-off configurations simulate (794 transistors become 451; every wiring capacitance stays). `make layout-png` redraws the picture above. Neither the GDS nor the extraction is committed.
 
 The ring's eight half-stages stand in one row with a dummy column at each end, the p halves on one side so that a linear gradient cancels; the eight phase tracks run as one bus with a grounded shield between every two tracks and at both edges; each latch hangs under its phase column; the flag logic, the freeze drivers and the write delay sit in the left column, with the bias filters above them. `run`, `runb` and `runc` drop beside the middle of the ring.
+
+The figures below come from the same CI run of c40b331.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -90,11 +99,49 @@ The ring's eight half-stages stand in one row with a dummy column at each end, t
 | EN falling to freeze (ns) | 1.15 at tt, 1.89 at ss_cold, 0.80 at ff_hot | extracted, core |
 | frozen-node drift over 200 ns (mV) | 84 at tt, 32 at ss_cold, 70 at ff_hot | extracted, core |
 
+## Real-number model
+
+`model/hpw_model.sv` is the macro's behaviour in SystemVerilog. The anode is a piecewise-linear real, carried as its value and slope since the last event, and `rtl/hpw_ctrl.sv` itself counts and decodes the model's ring. Every parameter can be set by a plus-argument (`+name=value`); the defaults are the block runs of `agreement` at tt.
+
+| Part | Behaviour | Parameters |
+|---|---|---|
+| quench | the anode is held at Vex while the SPAD conducts, steps down by `quench_drop` + `quench_drop_gain` Vex as it stops, then falls at `quench_slope` | slope from the anode ramp between 2.9 and 1.15 V; the step from the time a 1.5 V and a 3.0 V avalanche keep the anode above VREF |
+| comparator | EN rises a + b/(Vex - VREF) after the anode passes VREF, and falls after it drops below by a delay taken between those of a short and a long pulse | the rise and fall delays of the same two avalanches |
+| ring | the phase starts at 4 `start` after EN rises while armed; stage k takes it from k to k + 1 in `stage<k>`; it freezes `freeze` after EN falls | the crossings of ph k - ph k+4 over 16 transitions of the 3.0 V avalanche, and the frozen pair voltages |
+| clocks | ck0 and ck2 follow the crossings into phases 0, 4 and 2, 6 by `clock_lag` stages; a freeze within `clock_threshold` (0.3 of a stage, an estimate) of the crossing leaves the clock where it was | the ck0 and ck2 edges of the same run |
+| flags | done `done_delay` after EN falls, wr `wr_delay` after done, the latches read the frozen phase `latch_delay` (0.6 ns, an estimate that only orders them before wr) after done | the same run |
+
+`make model` builds it with Verilator into `build/model/hpw_model` (about 30 s), and `make model-run WIDTHS="9.3 31.4" VEX="1.5 3.0"` prints the code for each EN width and each excess bias; add `MODEL_ARGS="+stage0=0.25 ..."` for other parameters. Verilator runs the code-density sweep about eight times faster than Icarus; the logic's bench runs the same model under Icarus.
+
+Two benches run the model under signoff:
+
+- `density` (code_density_inl, 20 mismatch samples at tt) times each stage of the drawn core alone over 4.65 ns (12 crossings after the release at an ideal 5 uA), then ramps the EN width from 1.5 ns to 1030 stage delays in steps of a 17.37th of the mean stage delay, about 17,400 conversions, drops the first and last codes with hits and code 1023, and reports the largest DNL and the INL of the cumulative counts. The quench and comparator keep their typical parameters there, because the ramp is set in EN width. Each sample writes the model's counts to `model_density.txt` in its run folder.
+- `agreement` (model_agreement, tt) runs two decks side by side after the trim search: `benches/model_macro.sp`, the macro without the logic, for the parameters, and `benches/agreement.sp`, the whole circuit with the logic, which converts avalanches at 1.53, 1.91, 2.29, 2.66 and 2.98 V with the host acknowledging as soon as `ready` rises. It then runs the model at the same excess biases and prints both codes.
+
+## Logic
+
+`rtl/hpw_ctrl.sv` is checked three ways under signoff, each as a command bench with `no_corners`:
+
+- `logic` (logic_bench): `tests/hpw_ctrl_bench.sv` in Icarus around the model. It freezes the model's ring in the middle of every fine phase, on both sides of every ph0 and ph2 crossing and inside their clock buffers' windows, at all fifteen carries into the high counter and at the overflow; it moves the clocks and the ph0 latch pair early for the downward correction, spreads the stage delays by up to 8%, lets the comparator's fall delay grow with the width, and runs overrange, afterpulses, ack and re-arm, enable dropped mid-pulse and the wake sequence. Each code is judged against the EN width walked over the model's own stage delays, never against a copy of the decode. It prints `failures` and `checks`.
+- `reset` (logic_reset): `tests/hpw_ctrl_reset.sv`, the RTL alone in Icarus, sampled at every clk edge and output change from the first reset edge through two wakes, fails on any unknown or floating output.
+- `flow` (logic_setup_slack, logic_hold_slack, logic_route_violations): `scripts/logic_flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`) with CORNERS slow and fast, a 5% derate, fill cells without decap and a clock tree within the Liberty fanout of 8, and prints the worst setup and hold slack over both corners and the detailed router's violations. `flow/hpw_ctrl.sdc` sets ck0 and ck2 at 1.39 ns, eight of the shortest stage delay over the corners on the extracted core (174.8 ps, `dnl` at ff_hot), ck2 a quarter period after ck0, clk at 50 MHz, and bounds the paths from the counter, the flag and the latch inputs into the result register by 1.97 ns: the shortest done-to-write delay, 3.77 ns (`core` at ff_hot), less 0.8 ns for the latches and 1.0 ns for a marginal Schmitt edge. Those two are conservative estimates, not measured. The crossings into clk are declared asynchronous. A synthesis hook lets ABC collapse the decode before mapping (design note 63).
+
+`make flow` runs the same script into `build/flow` and leaves the routed netlist in `build/flow/hpw_ctrl.routed.v`, which `powerdown` reads for the logic's leakage: the sum of Liberty leakage over every routed cell with the larger of the fast and slow views, and at ff_hot also an operating point of the routed netlist from the kit's SPICE cells in the power-down state, of which the larger is taken.
+
 ## Sign-off
 
 This project needs `signoff`, the project's sign-off command, on PATH. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has met everything except the rows in `signoff/pending`, which CI prints.
 
 `signoff/haapulsewidth.toml` includes the locked limits in `signoff/haapulsewidth.limits.toml`, lists the four leaf blocks (hpw_bias, hpw_quench, hpw_comparator and the drawn hpw_core) and defines the benches. `signoff/hpw_core.toml` includes `signoff/hpw_core.limits.toml` and signs off the drawn core alone: DRC, LVS, extraction, core_dnl, the wire-load rows and a planted layout fault. The whole-circuit benches are command benches (`scripts/run_bench.tcl`): each first searches the bias trim code at 27 C, prints it as `trim_code`, and then runs its deck with that code.
+
+Four faults are planted, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug. All four were caught in the CI run above.
+
+| Fault | Slip | Row it fails |
+|---|---|---|
+| `bias_pulldown_polarity.patch` | the power-down switch on the bias core's gate line takes en instead of enb, which holds the beta multiplier at zero current while enabled | bias_startup_current |
+| `ring_hold_gate.patch` | the four low-held phase nodes' hold devices on busy instead of holdn, in the ring's schematic and the layout; the stage delays spread from 140 to 440 ps | code_density_inl (model) |
+| `logic_correction_direction.patch` | the one-count correction near a ph0 edge runs the wrong way | logic_bench |
+| `layout_shield_missing.patch` (hpw_core) | the phase bus loses its grounded shield between the ph3 and ph4 tracks | phase_wire_spread |
 
 ## Set-up
 
@@ -105,7 +152,7 @@ bash .ci/setup
 make test
 ```
 
-The first installs the Debian packages the project uses and checks for ngspice, Icarus Verilog, tclsh, signoff and the ihp-sg13g2 kit under `PDK_ROOT`. The second runs the project's tests and then `signoff run` on each configuration in `signoff/`. CI runs both through `.ci/run`, which also prints `signoff/pending`.
+The first installs the Debian packages the project uses and checks for ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD, Magic, tclsh, signoff, the ihp-sg13g2 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`. The second builds the logic, the model, the layout and the routed logic, runs the project's tests, and then runs `signoff run` on each configuration in `signoff/`, four jobs at a time, with `hpw_core` starting as soon as the layout is built. CI runs both through `.ci/run`, which also prints `signoff/pending` and the CPU total.
 
 `make sim` draws and extracts the core if it is not built yet, runs the whole circuit at tt with the extracted core, and prints the codes for avalanches at 1.5, 2.25 and 3.0 V. It took 3.6 minutes on one core here, with codes 42, 136 and 227 for EN widths of 10.57, 33.64 and 56.41 ns.
 
@@ -139,31 +186,38 @@ While `enable` is low, writes are blocked, `ready` is cleared, EN is held low an
 | `spice/` | one subcircuit a file: hpw_bias, hpw_quench, hpw_comparator, hpw_ring, hpw_latch; hpw_core and hpw_macro are the levels above |
 | `layout/` | `hpw_core.tcl`, the Magic script that draws the core; `extract.toml`, read by `make layout` for the extraction; `plot.py`, the picture |
 | `rtl/hpw_ctrl.sv` | conversion control |
+| `model/` | `hpw_model.sv`, the real-number model of the macro; `hpw_model_run.sv`, its driver for lists of widths or excess biases and for the code-density ramp |
+| `flow/` | the OpenROAD flow's design configuration, constraints and hooks for the conversion control |
 | `benches/` | ngspice decks; `macro_bench.inc` holds the whole-circuit bench parts |
-| `scripts/` | bench driver, measurement procedures, the finger merge and the crossed-corner runner (Tcl) |
+| `scripts/` | bench driver, measurement procedures, the model's runs, the logic's flow and leakage, the logic bench driver, the finger merge, the crossed-corner runner and the datasheet's plots (Tcl) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | tests of the scripts and the logic; planted faults |
-| `doc/` | design review table, crossed corners, design notes and the layout picture |
+| `tests/` | tests of the scripts and the logic, the logic's bench around the model and its reset test; planted faults |
+| `doc/` | the datasheet and its plots, design review table, crossed corners, design notes and the layout picture |
 
 ## CPU time
 
-CI's run of commit 20ee13c took 33.7 minutes of wall time and 225 CPU minutes on this machine (8 cores), with signoff running up to eight simulations at once and `readback` running its three temperatures as three processes. Each simulation uses one core. The table gives the wall time of each bench in that run, from the first to the last file of its run folder; where more processes than cores ran, a bench's CPU time is less than its wall time. The whole-circuit benches carry the trim search (about 10 s).
+CI's run of commit c40b331 on a clean clone took 50.3 minutes of wall time and 322.9 CPU minutes on this machine (8 cores). That is over the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (4 minutes, the flow being the longest), while `signoff/hpw_core.toml` ran alongside (3 minutes, PASS). `signoff/haapulsewidth.toml` then simulated its rows for 41 minutes and its three planted faults for 4.3 minutes (the ring hold-gate fault rebuilds the layout and reruns the 20 density samples). The spec phase is bound by CPU: signoff runs eight benches at once, `readback` and `agreement` run their decks as parallel processes, and the whole-circuit decks cost about 2.5 CPU seconds per nanosecond in which the ring runs, so the locked rows' conversions alone (the chain's 300 ns pulse, the readback's seven codes at three temperatures and three corners) take most of it. signoff starts the benches in the order of the specification's rows, not of the configuration.
+
+The table gives the wall time of each bench in that run, from the first to the last file of its run folder. Up to sixteen processes shared the eight cores while `readback` ran, so a bench's CPU time is often well below its wall time. The whole-circuit benches carry the trim search (about 10 s).
 
 | Bench | tt (min) | ss_cold (min) | ff_hot (min) | Simulated |
 |---|---|---|---|---|
-| chain | 16.0 | 14.9 | 19.2 | 102 us with the clock paused for 100 us |
-| inl | 12.6 | 11.4 | 14.6 | 0.5 us of quench slope, then 2.5 us with eight pulses |
-| readback | 11.3 | 10.2 | 12.0 | three decks of 1.73 us, at -20, 27 and 85 C, side by side |
-| wake | 5.4 | 5.2 | 6.9 | 1.72 us; at ff_hot with every node saved on a 10 ps grid for the device ratings |
-| core | 5.1 | 4.5 | 4.5 | core alone, 0.4 us |
-| ring_tc | 3.5 | 3.4 | 3.5 | six runs of 22 ns, core alone |
-| power | 2.7 | 2.3 | 2.1 | 0.8 us |
-| powerdown | 1.4 | 1.4 | 2.2 | 2.0 us, and a Yosys synthesis for the logic's leakage |
-| startup | 1.8 | 3.5 | 1.4 | bias alone, 12.5 us |
-| jitter | 1.8 | 1.7 | 1.6 | core, quench and comparator |
-| comparator | 1.8 | 1.6 | 1.5 | block alone |
-| bias_loop, quench, comparator_loop | up to 0.9 | up to 0.7 | up to 0.9 | blocks alone |
-| dnl | 0.6 | 0.6 | 0.6 | 17 ns; 20 mismatch samples at tt took 13.2 minutes in all |
-| widths | 4.6 | | | 20 mismatch samples at tt, in all |
+| chain | 18.1 | 16.9 | 24.3 | 102 us with the clock paused for 100 us |
+| inl | 14.4 | 13.2 | 18.8 | 0.5 us of quench slope, then 2.5 us with eight pulses |
+| readback | 14.9 | 13.5 | 17.2 | three decks of 1.73 us, at -20, 27 and 85 C, side by side |
+| wake | 8.7 | 8.2 | 10.9 | 1.72 us; at ff_hot with every node saved on a 10 ps grid for the device ratings |
+| agreement | 8.8 | | | 0.84 us of the macro for the model's parameters beside 1.27 us of the whole circuit (6.8 minutes alone on one core) |
+| core | 7.3 | 6.3 | 6.5 | core alone, 0.4 us |
+| flow | 6.0 | | | the stock OpenROAD flow, 5.0 CPU minutes; `make flow` runs it once more before sign-off |
+| ring_tc | 3.9 | 3.3 | 4.0 | six runs of 22 ns, core alone |
+| power | 3.6 | 2.8 | 3.4 | 0.8 us |
+| powerdown | 2.4 | 2.3 | 3.0 | 2.0 us; at ff_hot also an operating point of the routed logic |
+| startup | 2.6 | 5.5 | 2.6 | bias alone, 12.5 us |
+| jitter | 2.7 | 2.5 | 2.9 | core, quench and comparator |
+| comparator, bias_loop, quench, comparator_loop | up to 1.6 | up to 1.6 | up to 1.5 | blocks alone |
+| dnl | | | | 17 ns, each corner and 20 mismatch samples at tt, 17.2 minutes for the samples in all |
+| density | | | | 4.65 ns of the core alone and 17,400 model conversions a sample, 7.8 minutes for 20 samples in all (about 1,700 conversions a second under that load, 3,400 on a free core) |
+| widths | | | | 20 mismatch samples at tt, 5.6 minutes in all |
+| logic, reset | 0.05 | | | Icarus, 2.7 s and under 0.1 s |
 
-A second CI run on this machine, of commit b69b9f6 (which changed only documents), took 38.5 minutes and 262 CPU minutes with no deck run again, so the wall time varies by several minutes between runs. `signoff/hpw_core.toml` took about 2 minutes more (DRC, LVS, extraction, dnl on the core, the wire-load rows and the planted layout fault). A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long; each bench prints the count as `decks_rerun`, and none was rerun in this run. `make sim` took 3.6 minutes on one core.
+The density samples' 7.8 minutes of wall time are over the 5 CPU minutes aimed at for them; each sample's model run took 5 s on a free core and its core deck 12 s. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long; each bench prints the count as `decks_rerun`, and none was rerun in this run. `make sim` took 3.6 minutes on one core, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
