@@ -12,9 +12,9 @@ load from the code.
 
 At an avalanche the anode rises to the excess bias Vex. A constant-current quench sink
 then discharges the anode linearly, and a comparator holds EN high while the anode is
-above VREF. While EN is high a gated four-stage differential ring runs; a 7-bit counter
-counts its periods and eight StrongARM latches resolve its phase when EN falls, which
-freezes the ring. One bias current feeds both the sink and the ring, so the code does
+above VREF. While EN is high, a gated four-stage differential ring runs and a 7-bit
+counter counts its periods. When EN falls the ring freezes, and eight StrongARM latches
+resolve its phase. One bias current feeds both the sink and the ring, so the code does
 not depend on that current.
 
 ::
@@ -74,7 +74,7 @@ A rising EN that finds the converter armed starts the ring from its held state. 
 that rose before arming is ignored whole. When EN falls the ring freezes, the latches
 sample its phase, and the code is written a few nanoseconds later. An afterpulse that
 raises EN while it is still high lengthens the pulse, and the code follows the longer
-EN; one that comes after EN fell is locked out. The code is
+EN. One that comes after EN fell is locked out. The code is
 
 .. math::
 
@@ -87,7 +87,7 @@ Reading a result
 ~~~~~~~~~~~~~~~~
 
 ``ready`` rises two clk edges after the write and holds the code until you pulse
-``ack``. ``ack`` clears ``ready`` at once; the converter is armed again once ``ready``
+``ack``. ``ack`` clears ``ready`` at once, and the converter is armed again once ``ready``
 has been low for one clk cycle and ``ack`` is released. Avalanches while a result waits
 are ignored.
 
@@ -101,8 +101,8 @@ Dropping ``enable`` in the middle of a pulse gives no code.
 Excess-bias readback
 ~~~~~~~~~~~~~~~~~~~~
 
-The code is linear in Vex: the EN width is C(Vex - VREF)/I and the ring's stage delay
-is set by the same current. The gain in codes per volt follows the ring's process corner,
+The code is linear in Vex, because the EN width is C(Vex - VREF)/I and the ring's stage
+delay is set by the same current. The gain in codes per volt follows the ring's process corner,
 so fit a straight line Vex = a + b code once per part at 27 C, for example at two excess
 biases at test, and read Vex through it at any temperature.
 
@@ -134,7 +134,7 @@ Every row of the specification is listed with its limit and the values over the 
 corners: tt (1.2 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -20 C, resistors and
 capacitors wcs) and ff_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). Min and Max are taken over
 the corners and, where the row has one, the fixed-seed mismatch run of 20 samples at
-tt; Typ is tt. All values come from CI's run of commit c40b331 (``signoff run
+tt, and Typ is tt. All values come from CI's run of commit c40b331 (``signoff run
 signoff/haapulsewidth.toml``). In the Source column, *extracted* is the whole circuit
 with the drawn core's extraction and the bias, quench sink and comparator from their
 transistor netlists, *schematic* is a block's transistor netlist alone, and *model* is
@@ -172,21 +172,21 @@ stand open.
      - 12.31
      - at least 8
      - ns
-     - extracted (chain); mismatch from schematic (widths)
+     - extracted (chain), mismatch from schematic (widths)
    * - EN width at 3.0 V excess bias
      - 52.36
      - 56.42
      - 58.24
      - at most 64
      - ns
-     - extracted (chain); mismatch from schematic (widths)
+     - extracted (chain), mismatch from schematic (widths)
    * - EN width span, 3.0 V less 1.5 V
      - 43.72
      - 45.91
      - 47.71
      - at least 40
      - ns
-     - extracted (chain); mismatch from schematic (widths)
+     - extracted (chain), mismatch from schematic (widths)
    * - DNL of the phase intervals with the latches' offsets
      - 0.007
      - 0.007
@@ -432,7 +432,7 @@ Plots
 
 The plots are drawn by ``make plots`` (``scripts/plots.tcl``) from the run folders of
 CI's run of commit c40b331, and the layout by ``make layout-png`` (``layout/plot.py``)
-from the built GDS. They are generated files; redraw them rather than editing them.
+from the built GDS. They are generated files, so redraw them rather than editing them.
 
 .. figure:: code_vs_width.png
 
@@ -470,7 +470,7 @@ These rows are not met and stand in the project's pending list:
   pulse at ss_cold, 7 LSB low. The ring's bias lines drift by about 2% over 200 ns of a
   conversion, as the switching couples into them. A buffered bias line for the ring is
   the fix for both, and is not built.
-- Power-down current, 2.75 uA at ff_hot. The routed logic leaks 2.32 uA at ff and 85 C;
+- Power-down current, 2.75 uA at ff_hot. The routed logic leaks 2.32 uA at ff and 85 C, and
   its supply needs a switch that cuts it in power-down, with the outputs clamped low.
 - Device ratings at ff_hot: the comparator's fold PMOS hold 3.515 V across their gates
   and 3.765 V from drain to source in power-down, and the latches' outputs and floating
@@ -485,11 +485,11 @@ These checks were not run, or rest on estimates:
   and keeps the quench sink's and comparator's typical parameters, because its ramp is
   set in EN width.
 - The model's latch delay (0.6 ns) and Schmitt decision point (0.3 of a stage) are
-  estimates, not measured; the logic's timing constraints take 0.8 ns for the latches and
+  estimates, not measured. The logic's timing constraints take 0.8 ns for the latches and
   1.0 ns for a marginal Schmitt edge, also estimates.
 - The routed logic is not simulated at gate level in CI, and its power-down leakage is
   simulated from SPICE only at ff_hot.
-- The bias, quench sink and comparator are not drawn; they are simulated from their
+- The bias, quench sink and comparator are not drawn. They are simulated from their
   transistor netlists with estimated wire loads. Crossed corners of the specification's
   ranges were run outside CI for the blocks' shortest benches only (crossed corners, in
   the project's documents).
