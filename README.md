@@ -220,4 +220,4 @@ The table gives the wall time of each bench in that run, from the first to the l
 | widths | | | | 20 mismatch samples at tt, 5.6 minutes in all |
 | logic, reset | 0.05 | | | Icarus, 2.7 s and under 0.1 s |
 
-The density samples' 7.8 minutes of wall time are over the 5 CPU minutes aimed at for them; each sample's model run took 5 s on a free core and its core deck 12 s. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long; each bench prints the count as `decks_rerun`, and none was rerun in this run. `make sim` took 3.6 minutes on one core, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
+On a free core a density sample takes about 17 s (12 s of core deck and 5 s of model), so the 20 samples need about 5.7 CPU minutes, a little over the 5 minutes aimed at; under CI's load each took about 22 s of wall time. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long; each bench prints the count as `decks_rerun`, and none was rerun in this run. `make sim` took 3.6 minutes on one core, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
