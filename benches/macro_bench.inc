@@ -4,6 +4,7 @@
 * parameter trim_code. The logic runs as RTL in Icarus through d_cosim.
 
 .include spice/hpw_core.spice
+.include spice/hpw_logic_power.spice
 .include spice/hpw_macro.spice
 
 .option method=gear reltol=1e-4
@@ -17,7 +18,8 @@ vvddh vddh 0 pwl(0 0 10n {vddh})
 
 * Macro
 xm anode vref enable trim2 trim1 trim0 arm en busy done wr
-+ ck0 ck2 q0 q1 q2 q3 q4 q5 q6 q7 vddh vdd 0 hpw_macro
++ ck0 ck2 q0 q1 q2 q3 q4 q5 q6 q7 enl awake ready c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ vddl vddh vdd 0 hpw_macro
 
 * Bench SPAD: 150 fF to a cathode held through 1 kohm, 200 ohm avalanche switch
 cspad anode cathode 150f
@@ -47,7 +49,8 @@ rtrim1 trim1_s trim1 1k
 rtrim0 trim0_s trim0 1k
 
 * Logic: hpw_ctrl in Icarus, bridges with 20 ps delays
-abridge_in [clk rst_n enable ack en ck0 ck2 busy wr q7 q6 q5 q4 q3 q2 q1 q0]
+* Its enable input takes enl from the supply switch, which rises after vddl.
+abridge_in [clk rst_n enl ack en ck0 ck2 busy wr q7 q6 q5 q4 q3 q2 q1 q0]
 + [d_clk d_rst_n d_enable d_ack d_en d_ck0 d_ck2 d_busy d_wr d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 actrl [d_clk d_rst_n d_enable d_ack d_en d_ck0 d_ck2 d_busy d_wr d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]

@@ -2,13 +2,15 @@
 
 .param trim_code=3
 .include spice/hpw_core.spice
+.include spice/hpw_logic_power.spice
 .include spice/hpw_macro.spice
 .option method=gear reltol=1e-4 rshunt=1e12 itl4=100
 
 vvdd vdd 0 pwl(0 0 10n {vdd})
 vvddh vddh 0 pwl(0 0 10n {vddh})
 xm anode vref enable trim2 trim1 trim0 arm en busy done wr
-+ ck0 ck2 q0 q1 q2 q3 q4 q5 q6 q7 vddh vdd 0 hpw_macro
++ ck0 ck2 q0 q1 q2 q3 q4 q5 q6 q7 enl awake ready c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ vddl vddh vdd 0 hpw_macro
 
 * logic input loads
 cck0 ck0 0 5f

@@ -196,15 +196,28 @@ proc leakage::call {name cell pins nodes} {
 
 # Deck body that holds the netlist at fixed input levels for an operating point
 # Each output drives a buffer on a supply of its own, so that the load's gate
-# leakage is seen but not counted.
-proc leakage::spice_body {netlist pins library vdd levels} {
+# leakage is seen but not counted. With a switch dict (block: the supply
+# switch's SPICE file, mode: off or rise) the logic's VDD pins sit on the
+# switch's vddl, its enable input on the switch's enl, and the figure is the
+# current that VDD feeds to both.
+proc leakage::spice_body {netlist pins library vdd levels {switch {}}} {
     set nodes [dict create]
-    set used [dict create 0 1 vdd_logic 1 vdd_load 1]
+    set used [dict create 0 1 vdd_logic 1 vdd_load 1 vdd 1]
     set aliases [dict create {*}[dict get $netlist aliases]]
-    set out [list ".include $library" "vvdd vdd_logic 0 $vdd" "vload vdd_load 0 $vdd"]
+    set switched [expr {[dict size $switch] > 0}]
+    if {$switched} {
+        set mode [dict get $switch mode]
+        if {$mode ni {off rise}} {leakage::fail "switch mode '$mode' is neither off nor rise"}
+        if {"enable" ni [dict get $netlist inputs]} {leakage::fail "the netlist has no enable input for the switch"}
+        set block [dict get $switch block]
+        set out [list ".include $library" ".include $block" "vvdd vdd 0 $vdd" "vload vdd_load 0 $vdd"]
+    } else {
+        set out [list ".include $library" "vvdd vdd_logic 0 $vdd" "vload vdd_load 0 $vdd"]
+    }
 
     # Drive the inputs
     foreach input [dict get $netlist inputs] {
+        if {$switched && $input eq "enable"} continue
         if {![dict exists $levels $input]} {leakage::fail "no power-down level for input $input"}
         set level [expr {[dict get $levels $input] ? $vdd : 0}]
         set node [leakage::node $input nodes used $aliases]
@@ -232,22 +245,98 @@ proc leakage::spice_body {netlist pins library vdd levels} {
         lappend out [leakage::call x[incr index] $cell $pins $map]
     }
 
-    # Load the outputs and print their levels
-    set probes {}
+    # Load the outputs
     set count 0
+    set loaded {}
     foreach output [dict get $netlist outputs] {
         set node [leakage::node $output nodes used $aliases]
         incr count
         set map [dict create A $node X load_$count VDD vdd_load VSS 0]
         lappend out [leakage::call xload$count sg13g2_buf_1 $pins $map]
-        lappend probes "let out_$count = v($node)"
-        lappend probes "echo \"output_[string map {[ _ ] {}} $output] = \$&out_$count\""
+        lappend loaded $output $node
     }
 
-    # Take the operating point
-    lappend out ".control" "op" "let logic_spice_ua = -i(vvdd) * 1e6"
-    lappend out "echo \"logic_spice_ua = \$&logic_spice_ua\""
-    lappend out {*}$probes
-    lappend out "echo \"deck_done = 1\"" ".endc"
+    if {!$switched} {
+        set probes {}
+        set count 0
+        foreach {output node} $loaded {
+            incr count
+            lappend probes "let out_$count = v($node)"
+            lappend probes "echo \"output_[string map {[ _ ] {}} $output] = \$&out_$count\""
+        }
+
+        # Take the operating point
+        lappend out ".control" "op" "let logic_spice_ua = -i(vvdd) * 1e6"
+        lappend out "echo \"logic_spice_ua = \$&logic_spice_ua\""
+        lappend out {*}$probes
+        lappend out "echo \"deck_done = 1\"" ".endc"
+        return [join $out "\n"]
+    }
+
+    lappend out {*}[leakage::switch_lines $block $loaded [leakage::node enable nodes used $aliases] $vdd $mode]
     return [join $out "\n"]
+}
+
+# Supply switch, its enables and the analysis of a switched deck
+# The switch's output pins name the logic's outputs, with cN for code[N].
+proc leakage::switch_lines {block loaded enable_node vdd mode} {
+    set pins [leakage::subckt_pins [leakage::slurp $block]]
+    if {![dict exists $pins hpw_logic_power]} {leakage::fail "$block does not define hpw_logic_power"}
+    set outputs [dict create {*}$loaded]
+    set call xpower
+    set probed {}
+    foreach pin [dict get $pins hpw_logic_power] {
+        switch -- $pin {
+            ena - enb {append call " $pin"}
+            vddl {append call " vdd_logic"}
+            enl {append call " $enable_node"}
+            vdd {append call " vdd"}
+            vss {append call " 0"}
+            default {
+                set output $pin
+                regexp {^c([0-9]+)$} $pin -> bit
+                if {[info exists bit]} {set output "code\[$bit\]"; unset bit}
+                if {![dict exists $outputs $output]} {leakage::fail "switch pin $pin has no logic output $output"}
+                append call " [dict get $outputs $output]"
+                lappend probed $output [dict get $outputs $output]
+            }
+        }
+    }
+    dict for {output node} $outputs {
+        if {$output ni $probed} {leakage::fail "logic output $output is not clamped by the switch"}
+    }
+    set out [list "$call hpw_logic_power"]
+
+    # Hold the switch off and take the operating point
+    if {$mode eq "off"} {
+        lappend out "vena ena 0 0" "venb enb 0 $vdd"
+        lappend out ".control" "op" "let logic_spice_ua = -(i(vvdd) + i(venb)) * 1e6"
+        lappend out "echo \"logic_spice_ua = \$&logic_spice_ua\""
+        set count 0
+        foreach {output node} $probed {
+            incr count
+            lappend out "let out_$count = v($node)"
+            lappend out "echo \"output_[string map {[ _ ] {}} $output] = \$&out_$count\""
+        }
+        lappend out "echo \"deck_done = 1\"" ".endc"
+        return $out
+    }
+
+    # Raise enable at 0.5 ns and watch vddl, enl and the outputs
+    lappend out "vena ena 0 pwl(0 0 0.5n 0 0.6n $vdd)" "venb enb 0 pwl(0 $vdd 0.5n $vdd 0.6n 0)"
+    lappend out ".control" "set num_threads=1"
+    lappend out "save v(vdd_logic) v($enable_node) [join [lmap {output node} $probed {string cat v($node)}]]"
+    lappend out "tran 50p 9n"
+    lappend out "meas tran vddl_rise when v(vdd_logic)=[expr {0.95 * $vdd}] rise=1"
+    lappend out "meas tran enl_rise when v($enable_node)=[expr {0.5 * $vdd}] rise=1"
+    lappend out "let vddl_rise_ns = vddl_rise * 1e9 - 0.5" "let enl_rise_ns = enl_rise * 1e9 - 0.5"
+    lappend out "echo \"vddl_rise_ns = \$&vddl_rise_ns\"" "echo \"enl_rise_ns = \$&enl_rise_ns\""
+    set count 0
+    foreach {output node} $probed {
+        incr count
+        lappend out "meas tran out_$count max v($node)"
+        lappend out "echo \"output_[string map {[ _ ] {}} $output] = \$&out_$count\""
+    }
+    lappend out "echo \"deck_done = 1\"" ".endc"
+    return $out
 }

@@ -277,12 +277,12 @@ proc bench::chain {trim_code} {
 proc bench::probe_lines {} {
     variable root; variable netlist
     set defined {}
-    foreach path [list $netlist [file join $root spice hpw_macro.spice]] {
+    foreach path [list $netlist [file join $root spice hpw_logic_power.spice] [file join $root spice hpw_macro.spice]] {
         set handle [open $path]
         set defined [devices::subcircuits [read $handle] $defined]
         close $handle
     }
-    set top "xm anode vref enable trim2 trim1 trim0 arm en busy done wr ck0 ck2 q0 q1 q2 q3 q4 q5 q6 q7 vddh vdd 0 hpw_macro"
+    set top "xm anode vref enable trim2 trim1 trim0 arm en busy done wr ck0 ck2 q0 q1 q2 q3 q4 q5 q6 q7 enl awake ready c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vddl vddh vdd 0 hpw_macro"
     set found [devices::flatten $defined $top "" {}]
     set hv [llength [lsearch -all -index 0 $found hv]]
     set lv [llength [lsearch -all -index 0 $found lv]]
@@ -423,16 +423,15 @@ proc bench::powerdown {trim_code} {
     bench::compile_logic
     set decks [list [list powerdown "whole-circuit power-down" [bench::body benches/powerdown.sp $trim_code]]]
 
-    # Simulate the whole routed netlist at one operating point, because the resets hold every register in power-down
-    set simulated [expr {$corner eq "ff_hot"}]
-    if {$simulated} {
-        set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-        set pins [leakage::subckt_pins [leakage::slurp $library]]
-        set levels [dict create enable 0 rst_n 1 clk 0 ck0 0 ck2 1 busy 0 wr 0 ack 0 en 0]
-        foreach bit {0 1 2 3 4 5 6 7} level {0 1 1 1 1 0 0 0} {dict set levels q\[$bit\] $level}
-        set body [leakage::spice_body $netlist $pins $library $vdd $levels]
-        lappend decks [list logic_leakage "routed logic in power-down" $body]
-    }
+    # Simulate the routed netlist behind the supply switch, held off
+    # One operating point suffices, because the resets hold every register in power-down.
+    set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set block [file join $root spice hpw_logic_power.spice]
+    set pins [leakage::subckt_pins [leakage::slurp $library]]
+    set levels [dict create rst_n 1 clk 0 ck0 0 ck2 1 busy 0 wr 0 ack 0 en 0]
+    foreach bit {0 1 2 3 4 5 6 7} level {0 1 1 1 1 0 0 0} {dict set levels q\[$bit\] $level}
+    set body [leakage::spice_body $netlist $pins $library $vdd $levels [dict create block $block mode off]]
+    lappend decks [list logic_leakage "routed logic behind the supply switch in power-down" $body]
     set results [bench::run_decks $decks]
     set figures [lindex $results 0]
     set analog [hpw::figure $figures analog_ua]
@@ -446,23 +445,42 @@ proc bench::powerdown {trim_code} {
     bench::emit logic_library_ua $logic
 
     # Check the simulated state and take the larger figure
-    if {$simulated} {
-        set simulation [lindex $results 1]
-        foreach output [dict get $netlist outputs] {
-            set name output_[string map {[ _ ] {}} $output]
-            if {[hpw::figure $simulation $name] > $vdd / 2} {
-                hpw::fail "$output is high in the simulated power-down state"
-            }
+    set simulation [lindex $results 1]
+    bench::outputs_low $netlist $simulation "the simulated power-down state"
+    set spice [hpw::figure $simulation logic_spice_ua]
+    bench::emit logic_spice_ua $spice
+    set logic [expr {max($logic, $spice)}]
+
+    # Check at tt that vddl is up before enl releases the logic's resets
+    if {$corner eq "tt"} {
+        set body [leakage::spice_body $netlist $pins $library $vdd $levels [dict create block $block mode rise]]
+        set rise [bench::run_deck logic_rise "routed logic behind the supply switch at enable" $body]
+        set vddl_rise [hpw::figure $rise vddl_rise_ns]
+        set enl_rise [hpw::figure $rise enl_rise_ns]
+        bench::emit vddl_rise_ns $vddl_rise
+        bench::emit enl_rise_ns $enl_rise
+        if {$enl_rise <= $vddl_rise} {
+            hpw::fail "enl crosses VDD/2 at $enl_rise ns, before vddl reaches 95% of VDD at $vddl_rise ns"
         }
-        set spice [hpw::figure $simulation logic_spice_ua]
-        bench::emit logic_spice_ua $spice
-        set logic [expr {max($logic, $spice)}]
+        bench::outputs_low $netlist $rise "the supply ramp at enable"
     }
+
     bench::emit current_ua [expr {$analog + $logic}]
     bench::emit logic_ua $logic
     bench::emit analog_ua $analog
     bench::emit vdd_ua [hpw::figure $figures vdd_ua]
     bench::emit vddh_ua [hpw::figure $figures vddh_ua]
+}
+
+# Fail when a logic output in a simulation's figures rose past VDD/2
+proc bench::outputs_low {netlist figures what} {
+    variable vdd
+    foreach output [dict get $netlist outputs] {
+        set name output_[string map {[ _ ] {}} $output]
+        if {[hpw::figure $figures $name] > $vdd / 2} {
+            hpw::fail "$output is high in $what"
+        }
+    }
 }
 
 # Density: code-density INL of the model with this sample's stage delays

@@ -60,6 +60,35 @@ check "spice: every cell placed" [llength [lsearch -all -regexp $body {^x[0-9]+ 
 check_error "spice: input without a level" {leakage::spice_body $routed $pins cells.spice 1.32 [dict remove $levels clk]}
 check_error "spice: cell missing from the library" {leakage::spice_body $routed [dict remove $pins sg13g2_tiehi] cells.spice 1.32 $levels}
 
+# Put a small netlist behind the supply switch
+set block [file join [file dirname [info script]] .. spice hpw_logic_power.spice]
+set small_text "module small_switched (clk, enable, arm, awake, ready, code);\n input clk;\n input enable;\n output arm;\n output awake;\n output ready;\n output \[9:0\] code;\n sg13g2_inv_1 u1 (.A(enable), .Y(arm));\nendmodule\n"
+set small [leakage::read_netlist $small_text]
+set small_levels [dict create clk 0]
+set off [split [leakage::spice_body $small $pins cells.spice 1.32 $small_levels [dict create block $block mode off]] "\n"]
+check "switch: cell library first" [lsearch -inline $off ".include *"] ".include cells.spice"
+check "switch: block file included" [llength [lsearch -all $off ".include $block"]] 1
+check "switch: VDD feeds the switch" [lsearch -inline $off "vvdd *"] "vvdd vdd 0 1.32"
+check "switch: no source on enable" [lsearch -inline $off "vin_enable *"] ""
+check "switch: cell on vddl" [lsearch -inline $off "* sg13g2_inv_1"] "x1 n_arm n_enable vdd_logic 0 sg13g2_inv_1"
+check "switch: pins in order, code bits by name" [lsearch -inline $off "xpower *"] "xpower ena enb vdd_logic n_enable n_arm n_awake n_ready n_code_9_ n_code_8_ n_code_7_ n_code_6_ n_code_5_ n_code_4_ n_code_3_ n_code_2_ n_code_1_ n_code_0_ vdd 0 hpw_logic_power"
+check "switch: held off" [list [lsearch -inline $off "vena *"] [lsearch -inline $off "venb *"]] [list "vena ena 0 0" "venb enb 0 1.32"]
+check "switch: operating point" [lsearch -inline $off "op"] "op"
+check "switch: every output printed" [llength [lsearch -all $off "echo \"output_*"]] 13
+set rise [split [leakage::spice_body $small $pins cells.spice 1.2 $small_levels [dict create block $block mode rise]] "\n"]
+check "switch rise: enable steps at 0.5 ns" [lsearch -inline $rise "vena *"] "vena ena 0 pwl(0 0 0.5n 0 0.6n 1.2)"
+check "switch rise: vddl at 95%" [lsearch -inline $rise "meas tran vddl_rise *"] "meas tran vddl_rise when v(vdd_logic)=1.14 rise=1"
+check "switch rise: enl at half" [lsearch -inline $rise "meas tran enl_rise *"] "meas tran enl_rise when v(n_enable)=0.6 rise=1"
+check "switch rise: outputs at their peak" [llength [lsearch -all $rise "meas tran out_* max *"]] 13
+check "switch rise: no operating point alone" [lsearch -inline $rise "op"] ""
+check_error "switch: missing block file" {leakage::spice_body $small $pins cells.spice 1.32 $small_levels [dict create block [file join $cases no_such_block.spice] mode off]}
+check_error "switch: unknown mode" {leakage::spice_body $small $pins cells.spice 1.32 $small_levels [dict create block $block mode on]}
+check_error "switch: netlist without enable" {leakage::spice_body $routed $pins cells.spice 1.32 $levels [dict create block $block mode off]}
+regsub {output ready;} $small_text "output ready;\n output spare;" spare_text
+check_error "switch: output the switch does not clamp" {leakage::spice_body [leakage::read_netlist $spare_text] $pins cells.spice 1.32 $small_levels [dict create block $block mode off]}
+regsub {output \[9:0\] code;} $small_text "output \[8:0\] code;" short_text
+check_error "switch: clamp with no logic output" {leakage::spice_body [leakage::read_netlist $short_text] $pins cells.spice 1.32 $small_levels [dict create block $block mode off]}
+
 # Read the flow's figures from a report case
 set reports [file join $cases flow_reports]
 set figures [flow::figures $reports]
