@@ -24,6 +24,10 @@ The `powerdown` bench now simulates the routed netlist at every corner with its 
 
 The bench still takes the larger of the Liberty sum and the SPICE figure for the logic. With the switch the Liberty sum (0.232 uA) is now the larger by a factor of twenty, because it assumes the logic on VDD.
 
+## Open
+
+At tt enl rises 6.4 ns after enable, while the `wake` bench releases enable 4.9 ns before a clk edge. The logic therefore leaves reset one clk period later than before and arms at 745 ns instead of 725 ns, and the bench's avalanche aimed 1 ns after arming comes before it. The first release then gives no code, and `wake_up` reads 1485 ns at tt against 1000 ns. In use the release is not aligned to clk, and the switch adds at most one clk period (20 ns) to the wake time. Either the bench's avalanche has to follow arming again, or enl has to rise within 4.9 ns at every corner, which needs a wider header or less decoupling. Doubling the header, the gate pull-down and the sense delay's speed still gave 6.2 ns at ss and -20 C in a deck of the switch alone with 1 pF on vddl.
+
 ## Runs
 
 All figures come from the extracted core with the schematic blocks.
@@ -37,5 +41,7 @@ All figures come from the extracted core with the schematic blocks.
 | current_ua at tt | | 0.248 uA | `powerdown`, tt |
 | vddl_rise_ns | | 4.06 ns | `powerdown`, tt |
 | enl_rise_ns | | 6.40 ns | `powerdown`, tt |
+
+`signoff sim signoff/haapulsewidth.toml wake --corner tt` gave wake_ns = 1485 ns (arm at 745 ns), code_after_release = 227, writes_in_power_down = 0 and awake_missing = 0.
 
 The "before" figures are from `powerdown` at ff_hot in CI's run of c40b331. The after figures are from `signoff sim signoff/haapulsewidth.toml powerdown --corner ff_hot` and `--corner tt` on the routed netlist of `make flow`.
