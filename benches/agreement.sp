@@ -7,7 +7,8 @@
 vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 
 vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd})
-venable enable_s 0 pwl(0 0 60n 0 60.1n {vdd})
+* Release 15 ns before a clk edge, which the logic's enable meets after vddl is up
+venable enable_s 0 pwl(0 0 50n 0 50.1n {vdd})
 
 * Excess bias steps between avalanches
 vvex vex_s 0 pwl(0 1.53 632n 1.53 633n 1.91 765n 1.91 766n 2.29 909n 2.29 910n 2.66 1065n 2.66 1066n 2.98)

@@ -9,7 +9,8 @@ vclk_late clk_m 0 pulse(0 {vdd} 101305n 100p 100p 9.9n 20n)
 
 * Wake
 vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd})
-venable enable_s 0 pwl(0 0 60n 0 60.1n {vdd})
+* Release 15 ns before a clk edge, which the logic's enable meets after vddl is up
+venable enable_s 0 pwl(0 0 50n 0 50.1n {vdd})
 
 * Excess bias for each avalanche
 vvex vex_s 0 pwl(0 1.5 880n 1.5 890n 2.25 1130n 2.25 1140n 3.0 1370n 3.0 1380n 1.5

@@ -3,12 +3,15 @@
 .param trim_code=3
 .include benches/macro_bench.inc
 
-* Power-down until 200 ns, dropped at 920 ns during a pulse, released at 1050 ns
+* Power-down until 190 ns, dropped at 920 ns during a pulse, released at 1050 ns
+* Each release comes at least 15 ns before a clk edge, so that the logic's
+* enable, which follows vddl by up to about 8 ns, meets that edge and the core
+* is armed at the edge the avalanches below are aimed at.
 * 50 MHz clock
 vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 
 vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd})
-venable enable_s 0 pwl(0 0 200n 0 200.1n {vdd} 920n {vdd} 920.1n 0 1050n 0 1050.1n {vdd})
+venable enable_s 0 pwl(0 0 190n 0 190.1n {vdd} 920n {vdd} 920.1n 0 1050n 0 1050.1n {vdd})
 
 * Avalanches at 3.0 V: one in the wake timer, one 1 ns after the core is armed (clk edge
 * of 725 ns), one cut by power-down, one in power-down, and one 1 ns after arming again
@@ -38,8 +41,8 @@ let codev = (v(c9) gt half)*512 + (v(c8) gt half)*256 + (v(c7) gt half)*128 + (v
 + + (v(c1) gt half)*2 + (v(c0) gt half)
 
 * First release
-meas tran ready_1 when v(ready)=$&half rise=1 td=200n
-let wake_1 = ready_1 - 200e-9
+meas tran ready_1 when v(ready)=$&half rise=1 td=190n
+let wake_1 = ready_1 - 190e-9
 echo "wake_1 = $&wake_1"
 let t1 = ready_1 + 2e-9
 meas tran code_1 find codev at=$&t1
@@ -56,7 +59,7 @@ let t2 = ready_2 + 2e-9
 meas tran code_2 find codev at=$&t2
 meas tran awake_1 max v(awake) from=700n to=900n
 meas tran awake_2 max v(awake) from=1600n to=1720n
-meas tran ready_in_timer max v(ready) from=200n to=720n
+meas tran ready_in_timer max v(ready) from=190n to=720n
 
 echo "half_vdd = $&half"
 echo "deck_done = 1"

@@ -368,9 +368,9 @@ there, each with the failing case.
        power-down, ten times its slow Liberty view, so the power-down current is 2.68 uA
        against 1 uA (note 64).
      - serious
-     - None yet: a switch on the logic's supply, cut in power-down, with the outputs
-       clamped low.
-     - pending (power_down_current)
+     - The logic runs on ``vddl`` behind a 100 um header switch, cut in power-down, with
+       its outputs clamped low and its enable released after ``vddl`` is up (note 67).
+     - power_down_current; the ramp check in ``powerdown``
    * - 43
      - The model's first calibration took the short avalanche 10 ns after the long one's
        anode reached ground, while the sink's mirror was still leaving triode; its EN came

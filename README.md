@@ -183,7 +183,7 @@ While `enable` is low, writes are blocked, `ready` is cleared, EN is held low an
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: hpw_bias, hpw_quench, hpw_comparator, hpw_ring, hpw_latch; hpw_core and hpw_macro are the levels above |
+| `spice/` | one subcircuit a file: hpw_bias, hpw_quench, hpw_comparator, hpw_ring, hpw_latch, hpw_logic_power (the logic's supply switch); hpw_core and hpw_macro are the levels above |
 | `layout/` | `hpw_core.tcl`, the Magic script that draws the core; `extract.toml`, read by `make layout` for the extraction; `plot.py`, the picture |
 | `rtl/hpw_ctrl.sv` | conversion control |
 | `model/` | `hpw_model.sv`, the real-number model of the macro; `hpw_model_run.sv`, its driver for lists of widths or excess biases and for the code-density ramp |

@@ -6,9 +6,9 @@ The kit's standard-cell Liberty views stop at ff and -40 C and at ss and 125 C, 
 
 The same deck at the views' own conditions lands within 7% of the library sums (0.0416 against 0.0446 uA at tt and 25 C, 0.0858 against 0.0895 at ff and -40 C, 0.218 against 0.224 at ss and 125 C), so the SPICE figure is taken as the logic's leakage at ff_hot.
 
-## Open
+## Fix
 
-No setting of the flow removes a factor of ten. The logic needs its supply cut in power-down, for example a header switch on its VDD with the macro's outputs clamped low, which is not built yet. The row stands in the pending list with this figure.
+No setting of the flow removes a factor of ten, so the logic's supply is now cut in power-down by a header switch with the logic's outputs clamped low (design note 67, Logic supply switch).
 
 ## Runs
 
