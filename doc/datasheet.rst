@@ -96,7 +96,9 @@ Power-down
 
 Drop ``enable``. Writes are blocked, ``ready`` is cleared, EN is held low, and a weak
 device holds the anode low, so an avalanche in power-down is still quenched passively.
-Dropping ``enable`` in the middle of a pulse gives no code.
+The logic's supply is switched off and its outputs are clamped low, and when you raise
+``enable`` again the logic is held in reset until its supply is up. Dropping ``enable``
+in the middle of a pulse gives no code.
 
 Excess-bias readback
 ~~~~~~~~~~~~~~~~~~~~
@@ -109,7 +111,7 @@ biases at test, and read Vex through it at any temperature.
 Timing
 ------
 
-The figures are from the drawn core's extraction in CI's run of commit c40b331 (the
+The figures are from the drawn core's extraction in CI's run of commit cec1c9d (the
 ``core`` and ``wake`` benches), at tt, ss_cold and ff_hot.
 
 ================================  =======  =======  =======  ====  ==========================
@@ -134,7 +136,7 @@ Every row of the specification is listed with its limit and the values over the 
 corners: tt (1.2 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -20 C, resistors and
 capacitors wcs) and ff_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). Min and Max are taken over
 the corners and, where the row has one, the fixed-seed mismatch run of 20 samples at
-tt, and Typ is tt. All values come from CI's run of commit c40b331 (``signoff run
+tt, and Typ is tt. All values come from CI's run of commit cec1c9d (``signoff run
 signoff/haapulsewidth.toml``). In the Source column, *extracted* is the whole circuit
 with the drawn core's extraction and the bias, quench sink and comparator from their
 transistor netlists, *schematic* is a block's transistor netlist alone, and *model* is
@@ -155,7 +157,7 @@ stand open.
    * - code error against EN width over stage delay, 1.5, 2.25 and 3.0 V
      - 0.35
      - 0.35
-     - 3.14
+     - 2.20
      - at most 2, **not met** at ss_cold
      - LSB
      - extracted (chain)
@@ -195,10 +197,10 @@ stand open.
      - LSB
      - extracted core (dnl)
    * - INL, 4 to 64 ns through the comparator, endpoint fit
-     - 0.50
-     - 0.50
-     - 1.08
-     - within 1.0, **not met** at ss_cold (1.08) and ff_hot (1.04)
+     - 0.47
+     - 0.47
+     - 1.04
+     - within 1.0, **not met** at ff_hot
      - LSB
      - extracted (inl)
    * - code-density INL over the full scale, 20 mismatch samples
@@ -218,7 +220,7 @@ stand open.
    * - excess-bias readback error at -20 and 85 C, line fitted at 27 C
      - 19.0
      - 27.9
-     - 36.6
+     - 34.5
      - at most 60
      - mV
      - extracted (readback)
@@ -231,13 +233,13 @@ stand open.
      - extracted (wake)
    * - power-down current, both supplies
      - 0.239
-     - 0.247
-     - 2.75
-     - at most 1 at ff_hot, **not met**
+     - 0.248
+     - 0.670
+     - at most 1 at ff_hot
      - uA
      - extracted, routed logic (powerdown)
    * - analog power while converting
-     - 0.45
+     - 0.46
      - 0.74
      - 1.17
      - at most 0.9 at tt (every corner is a stretch row, missed at ff_hot)
@@ -302,37 +304,37 @@ stand open.
    * - hv gate to source, drain or bulk
      -
      -
-     - 3.515
+     - 3.511
      - at most 3.3 at ff_hot, **not met**
      - V
      - extracted (wake)
    * - hv drain to source
      -
      -
-     - 3.765
+     - 3.761
      - at most VDDH (3.6) at ff_hot, **not met**
      - V
      - extracted (wake)
    * - lv gate to source, drain or bulk
      -
      -
-     - 1.643
+     - 1.614
      - at most 1.65 at ff_hot
      - V
      - extracted (wake)
    * - lv drain to source
      -
      -
-     - 1.476
+     - 1.470
      - at most VDD (1.32) at ff_hot, **not met**
      - V
      - extracted (wake)
 
-At tt and ss_cold the power-down current carries the logic's Liberty leakage, 0.232 uA
-summed over the 325 routed cells with the larger of the kit's fast and slow views. The
-kit has no Liberty view at ff and 85 C, so at ff_hot the routed netlist is also simulated
-from the kit's SPICE cells in the power-down state, and the larger figure, 2.32 uA, is
-used. The device-rating rows count only excursions that last longer than 100 ps, through
+The power-down current carries the logic's leakage over its 325 routed cells, the larger
+of two figures: 0.232 uA from the kit's fast and slow Liberty views, which assume the
+logic on VDD, and an operating point of the routed netlist from the kit's SPICE cells
+behind the logic's supply switch, which is off in power-down (0.012 uA at ff_hot).
+The device-rating rows count only excursions that last longer than 100 ps, through
 power-down, release, wake, conversions and enable dropped mid-pulse, and are judged at
 ff_hot, where VDDH, VDD and the excess bias are highest.
 
@@ -369,8 +371,8 @@ The design's own rows, from the same run:
      - extracted (wake)
    * - 3.0 V code after a release with the anode at Vex, change
      - 2
-     - 13
-     - 1
+     - 10
+     - 0
      - at most 2 LSB, **not met** at ss_cold
      - extracted (wake)
    * - stage delay at a fixed 5 uA, slope from -20 to 85 C
@@ -431,7 +433,7 @@ Plots
 -----
 
 The plots are drawn by ``make plots`` (``scripts/plots.tcl``) from the run folders of
-CI's run of commit c40b331, and the layout by ``make layout-png`` (``layout/plot.py``)
+CI's run of commit cec1c9d, and the layout by ``make layout-png`` (``layout/plot.py``)
 from the built GDS. They are generated files, so redraw them rather than editing them.
 
 .. figure:: code_vs_width.png
@@ -462,19 +464,17 @@ Open rows and checks not run
 
 These rows are not met and stand in the project's pending list:
 
-- Code error (function), 3.14 LSB at ss_cold, the mismatch of six conversions, 2 at
-  ss_cold, and the code change after a release, 13 LSB at ss_cold. The ring's bias
+- Code error (function), 2.20 LSB at ss_cold, the mismatch of six conversions, 2 at
+  ss_cold, and the code change after a release, 10 LSB at ss_cold. The ring's bias
   filter on ``iring`` (1.4 pF on a 0.48/1 um diode) and then ``vbp`` are still settling
-  590 ns after enable at ss_cold, so the first conversion after a release reads low.
-- INL through the comparator, 1.08 LSB at ss_cold and 1.04 at ff_hot, and the 300 ns
-  pulse at ss_cold, 7 LSB low. The ring's bias lines drift by about 2% over 200 ns of a
-  conversion, as the switching couples into them. A buffered bias line for the ring is
-  the fix for both, and is not built.
-- Power-down current, 2.75 uA at ff_hot. The routed logic leaks 2.32 uA at ff and 85 C, and
-  its supply needs a switch that cuts it in power-down, with the outputs clamped low.
-- Device ratings at ff_hot: the comparator's fold PMOS hold 3.515 V across their gates
-  and 3.765 V from drain to source in power-down, and the latches' outputs and floating
-  stack nodes in the busy flop and the done latch reach 1.476 V from drain to source.
+  600 ns after enable at ss_cold, so the first conversion after a release reads low.
+- INL through the comparator, 1.04 LSB at ff_hot, and the 300 ns pulse at ss_cold,
+  7 LSB low. The ring's bias lines drift by about 2% over 200 ns of a conversion, as the
+  switching couples into them. A buffered bias line for the ring is the fix for both,
+  and is not built.
+- Device ratings at ff_hot: the comparator's fold PMOS hold 3.511 V across their gates
+  and 3.761 V from drain to source in power-down, and the latches' outputs and floating
+  stack nodes in the busy flop and the done latch reach 1.470 V from drain to source.
 
 These checks were not run, or rest on estimates:
 
@@ -487,8 +487,8 @@ These checks were not run, or rest on estimates:
 - The model's latch delay (0.6 ns) and Schmitt decision point (0.3 of a stage) are
   estimates, not measured. The logic's timing constraints take 0.8 ns for the latches and
   1.0 ns for a marginal Schmitt edge, also estimates.
-- The routed logic is not simulated at gate level in CI, and its power-down leakage is
-  simulated from SPICE only at ff_hot.
+- The routed logic is not simulated at gate level in CI. Its supply switch's drop while
+  the counter runs at the ring's rate is an estimate (about 5 mV), not simulated.
 - The bias, quench sink and comparator are not drawn. They are simulated from their
   transistor netlists with estimated wire loads. Crossed corners of the specification's
   ranges were run outside CI for the blocks' shortest benches only (crossed corners, in

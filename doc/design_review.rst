@@ -330,7 +330,7 @@ Model and logic
 ---------------
 
 The real-number model, the logic's bench around it and the stock OpenROAD flow were run
-against the specification's model and logic rows. Entries 39 to 43 are the faults found
+against the specification's model and logic rows. Entries 39 to 44 are the faults found
 there, each with the failing case.
 
 .. list-table::
@@ -380,3 +380,12 @@ there, each with the failing case.
      - The short avalanche finds the anode at ground for 80 ns, as in the whole circuit;
        the model then agrees within 1 LSB.
      - model_agreement
+   * - 44
+     - With the logic behind its supply switch, its enable rises 6.4 ns after the pin at
+       tt. The benches released enable 5 ns before a clk edge, so the logic armed one clk
+       period later, the wake bench's avalanche aimed 1 ns after arming was lost, and
+       wake_up read 1485 ns at tt (note 67).
+     - minor
+     - The whole-circuit decks release enable 15 ns before a clk edge; in use the switch
+       adds at most one clk period (20 ns) to the wake-up.
+     - wake_up; ``make sim`` codes unchanged

@@ -21,23 +21,23 @@ Every block is transistors on IHP SG13G2. The core (hpw_core: the ring, its gati
 
 Figures not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from the CI run `.ci/run` of commit c40b331 on a clean clone (2026-12-21), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
+The figures come from the CI run `.ci/run` of commit cec1c9d on a clean clone (2026-12-21), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| function: code error against EN width over stage delay (LSB) | at most 2 | 0.35 | 3.14 | 1.72 | extracted | chain |
+| function: code error against EN width over stage delay (LSB) | at most 2 | 0.35 | 2.20 | 1.72 | extracted | chain |
 | LSB, stage delay over ten periods (ps) | 240 to 260 at tt | 246.5 | 370.8 | 176.2 | extracted | chain |
 | EN width at 1.5 V (ns) | at least 8 | 10.50 | 10.86 | 10.49 | extracted | chain |
 | EN width at 3.0 V (ns) | at most 64 | 56.42 | 58.24 | 56.07 | extracted | chain |
 | width span (ns) | at least 40 | 45.9 | 47.4 | 45.6 | extracted | chain |
 | DNL of the phase intervals with the latches' offsets (LSB) | within 0.5 | 0.0070 | 0.0844 | 0.0091 | extracted | dnl |
 | DNL over 20 mismatch samples at tt (LSB) | within 0.5 | 0.052 (worst) | | | extracted | dnl |
-| INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.50 | 1.08 | 1.04 | extracted | inl |
+| INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.47 | 0.83 | 1.04 | extracted | inl |
 | code-density INL over the full scale, 20 mismatch samples at tt (LSB) | within 1.5 | 0.087 (worst) | | | model | density |
 | model against transistors, code at 1.53 to 2.98 V (LSB) | within 1 at tt | 1 | | | model, extracted | agreement |
-| excess-bias readback at -20 and 85 C (mV) | at most 60 | 27.9 | 36.6 | 19.0 | extracted | readback |
+| excess-bias readback at -20 and 85 C (mV) | at most 60 | 27.9 | 34.5 | 19.0 | extracted | readback |
 | wake-up to the first code (ns) | at most 1000 | 635 | 635 | 635 | extracted | wake |
-| power-down current, both supplies (uA) | at most 1 at ff_hot | 0.247 | 0.239 | 2.75 | extracted, routed | powerdown |
+| power-down current, both supplies (uA) | at most 1 at ff_hot | 0.248 | 0.239 | 0.670 | extracted, routed | powerdown |
 | analog power while converting (mW) | at most 0.9 at tt | 0.74 | 0.45 | 1.17 | extracted | power |
 | bias start-up, worst case (ns) | at most 1000 | 322 | 344 | 330 | schematic | startup |
 | bias current after start-up (uA) | at least 0.5 | 4.98 | 4.86 | 4.98 | schematic | startup |
@@ -49,10 +49,10 @@ The figures come from the CI run `.ci/run` of commit c40b331 on a clean clone (2
 | router violations | 0 | 0 | | | routed | flow |
 | hv gate voltage (V) | at most 3.3 |  |  | 3.51 | extracted | wake |
 | hv drain-source voltage (V) | at most VDDH (3.6) |  |  | 3.76 | extracted | wake |
-| lv gate voltage (V) | at most 1.65 |  |  | 1.64 | extracted | wake |
-| lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.48 | extracted | wake |
+| lv gate voltage (V) | at most 1.65 |  |  | 1.61 | extracted | wake |
+| lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.47 | extracted | wake |
 
-The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 300 ns pulse is overrange (code 1023) only where the stage delay is below 293 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 325 cells of the routed netlist: 0.232 uA from the larger of the fast and slow Liberty views at every corner, and at ff_hot, where the kit has no Liberty view, 2.32 uA from an operating point of the routed netlist built from the kit's SPICE cells, which is the figure used (design note 64).
+The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 300 ns pulse is overrange (code 1023) only where the stage delay is below 293 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 325 cells of the routed netlist, the larger of two figures: 0.232 uA from the fast and slow Liberty views, which assume the logic on VDD, and an operating point of the routed netlist built from the kit's SPICE cells behind its supply switch (0.012 uA at ff_hot). Before the switch, the logic on VDD leaked 2.32 uA at ff and 85 C (design notes 64 and 67).
 
 The project's own rows:
 
@@ -62,7 +62,7 @@ The project's own rows:
 | INL codes that are not the floor of the frozen ring phase | 0 | 0 | 0 | 0 | extracted | inl |
 | results during the wake timer or after enable drops mid-pulse | 0 | 0 | 0 | 0 | extracted | wake |
 | releases without awake | 0 | 0 | 0 | 0 | extracted | wake |
-| 3.0 V code after a release with the anode at Vex, change (LSB) | at most 2 | 2 | 13 | 1 | extracted | wake |
+| 3.0 V code after a release with the anode at Vex, change (LSB) | at most 2 | 2 | 10 | 0 | extracted | wake |
 | stage delay at a fixed 5 uA, -20 to 85 C (ppm/K) | at most 200 | 196 | 199 | 64 | extracted | ring_tc |
 | comparator edge-delay difference, change over -20 to 85 C (ns) | at most 0.3 | 0.069 | 0.232 | 0.048 | schematic | comparator |
 | comparator edge-delay difference, 4 ns against 64 ns pulses (ps) | at most 75 | 0.4 | 2.4 | 0.3 | schematic | comparator |
@@ -75,7 +75,7 @@ The project's own rows:
 | EN width at 3.0 V over 20 mismatch samples at tt, largest (ns) | at most 64 | 58.04 | | | schematic | widths |
 | width span over 20 mismatch samples at tt, smallest (ns) | at least 40 | 43.72 | | | schematic | widths |
 
-The rows that CI ends with as open are in `signoff/pending` with their figures and causes. The largest is a drift of the ring's bias lines while the ring runs, as the switching couples into `iring` and `vbp` (design note 57): the period grows by about 2% over 200 ns of a conversion, which bends the code against the width (inl at ss_cold and ff_hot, and the 300 ns pulse at ss_cold among the chain's conversions). At ss_cold the ring's bias filter is also still settling at the first conversion after a release (function, wake_code_change). The power-down current at ff_hot is missed by the routed logic's leakage at ff and 85 C, which needs a switch on the logic's supply (design note 64). The comparator's fold PMOS and the latches' outputs break the device ratings at ff_hot. The stretch rows for the converting power and the power-down current at every corner are missed at ff_hot (1.17 mW against 0.9, 2.75 uA against 1). The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
+The rows that CI ends with as open are in `signoff/pending` with their figures and causes. The largest is a drift of the ring's bias lines while the ring runs, as the switching couples into `iring` and `vbp` (design note 57): the period grows by about 2% over 200 ns of a conversion, which bends the code against the width (inl at ff_hot, and the 300 ns pulse at ss_cold among the chain's conversions). At ss_cold the ring's bias filter is also still settling at the first conversion after a release (function, wake_code_change). The comparator's fold PMOS and the latches' outputs break the device ratings at ff_hot. The stretch row for the converting power at every corner is missed at ff_hot (1.17 mW against 0.9). The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
 
 ## Drawn core
 
@@ -85,7 +85,7 @@ The rows that CI ends with as open are in `signoff/pending` with their figures a
 
 The ring's eight half-stages stand in one row with a dummy column at each end, the p halves on one side so that a linear gradient cancels; the eight phase tracks run as one bus with a grounded shield between every two tracks and at both edges; each latch hangs under its phase column; the flag logic, the freeze drivers and the write delay sit in the left column, with the bias filters above them. `run`, `runb` and `runc` drop beside the middle of the ring.
 
-The figures below come from the same CI run of c40b331.
+The figures below come from the same CI run of cec1c9d.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -126,7 +126,9 @@ Two benches run the model under signoff:
 - `reset` (logic_reset): `tests/hpw_ctrl_reset.sv`, the RTL alone in Icarus, sampled at every clk edge and output change from the first reset edge through two wakes, fails on any unknown or floating output.
 - `flow` (logic_setup_slack, logic_hold_slack, logic_route_violations): `scripts/logic_flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`) with CORNERS slow and fast, a 5% derate, fill cells without decap and a clock tree within the Liberty fanout of 8, and prints the worst setup and hold slack over both corners and the detailed router's violations. `flow/hpw_ctrl.sdc` sets ck0 and ck2 at 1.39 ns, eight of the shortest stage delay over the corners on the extracted core (174.8 ps, `dnl` at ff_hot), ck2 a quarter period after ck0, clk at 50 MHz, and bounds the paths from the counter, the flag and the latch inputs into the result register by 1.97 ns: the shortest done-to-write delay, 3.77 ns (`core` at ff_hot), less 0.8 ns for the latches and 1.0 ns for a marginal Schmitt edge. Those two are conservative estimates, not measured. The crossings into clk are declared asynchronous. A synthesis hook lets ABC collapse the decode before mapping (design note 63).
 
-`make flow` runs the same script into `build/flow` and leaves the routed netlist in `build/flow/hpw_ctrl.routed.v`, which `powerdown` reads for the logic's leakage: the sum of Liberty leakage over every routed cell with the larger of the fast and slow views, and at ff_hot also an operating point of the routed netlist from the kit's SPICE cells in the power-down state, of which the larger is taken.
+`make flow` runs the same script into `build/flow` and leaves the routed netlist in `build/flow/hpw_ctrl.routed.v`, which `powerdown` reads for the logic's leakage: the sum of Liberty leakage over every routed cell with the larger of the fast and slow views, and at every corner an operating point of the routed netlist from the kit's SPICE cells behind its supply switch in power-down, of which the larger is taken.
+
+The logic runs on its own supply `vddl` behind `hpw_logic_power` (`spice/hpw_logic_power.spice`), a 100 um lv PMOS header with 2.4 pF of decoupling, off in power-down, with NMOS clamps that hold the logic's outputs low while it has no supply. The logic's enable input is `enl`, which rises a few nanoseconds after `vddl` is up, so the logic's asynchronous resets hold every flop while its supply comes up; at tt `powerdown` also ramps the switch with the routed logic behind it and checks that order (design note 67). Simulated from the kit's SPICE cells at ff and 85 C, the logic leaked 2.32 uA on VDD (design note 64), ten times its Liberty figure.
 
 ## Sign-off
 
@@ -154,7 +156,7 @@ make test
 
 The first installs the Debian packages the project uses and checks for ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD, Magic, tclsh, signoff, the ihp-sg13g2 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`. The second builds the logic, the model, the layout and the routed logic, runs the project's tests, and then runs `signoff run` on each configuration in `signoff/`, four jobs at a time, with `hpw_core` starting as soon as the layout is built. CI runs both through `.ci/run`, which also prints `signoff/pending` and the CPU total.
 
-`make sim` draws and extracts the core if it is not built yet, runs the whole circuit at tt with the extracted core, and prints the codes for avalanches at 1.5, 2.25 and 3.0 V. It took 3.6 minutes on one core here, with codes 42, 136 and 227 for EN widths of 10.57, 33.64 and 56.41 ns.
+`make sim` draws and extracts the core if it is not built yet, runs the whole circuit at tt with the extracted core, and prints the codes for avalanches at 1.5, 2.25 and 3.0 V. It took 4.2 minutes on one core here, with codes 42, 136 and 227 for EN widths of 10.57, 33.64 and 56.41 ns.
 
 ## Ports
 
@@ -196,28 +198,28 @@ While `enable` is low, writes are blocked, `ready` is cleared, EN is held low an
 
 ## CPU time
 
-CI's run of commit c40b331 on a clean clone took 50.3 minutes of wall time and 322.9 CPU minutes on this machine (8 cores). That is over the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (4 minutes, the flow being the longest), while `signoff/hpw_core.toml` ran alongside (3 minutes, PASS). `signoff/haapulsewidth.toml` then simulated its rows for 41 minutes and its three planted faults for 4.3 minutes (the ring hold-gate fault rebuilds the layout and reruns the 20 density samples). The spec phase is bound by CPU: signoff runs eight benches at once, `readback` and `agreement` run their decks as parallel processes, and the whole-circuit decks cost about 2.5 CPU seconds per nanosecond in which the ring runs, so the locked rows' conversions alone (the chain's 300 ns pulse, the readback's seven codes at three temperatures and three corners) take most of it. signoff starts the benches in the order of the specification's rows, not of the configuration.
+CI's run of commit cec1c9d on a clean clone took 43.8 minutes of wall time and 297.6 CPU minutes on this machine (8 cores). That is over the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (3.9 minutes, the flow being the longest), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 35.9 minutes and its three planted faults for 4.0 minutes (the ring hold-gate fault rebuilds the layout and reruns the 20 density samples). The spec phase is bound by CPU: signoff runs eight benches at once, `readback` and `agreement` run their decks as parallel processes, and the whole-circuit decks cost about 2.5 CPU seconds per nanosecond in which the ring runs, so the locked rows' conversions (the chain's 300 ns pulse, the readback's seven codes at three temperatures and three corners) take most of it. signoff starts the benches in the order of the specification's rows, and the configuration puts the core's own rows first among the project's. An earlier run of c40b331, with those rows last, took 50.3 minutes and 322.9 CPU minutes.
 
-The table gives the wall time of each bench in that run, from the first to the last file of its run folder. Up to sixteen processes shared the eight cores while `readback` ran, so a bench's CPU time is often well below its wall time. The whole-circuit benches carry the trim search (about 10 s).
+The table gives the wall time of each bench in the run of cec1c9d, from the first to the last file of its run folder. Up to sixteen processes shared the eight cores while `readback` ran, so a bench's CPU time is often well below its wall time. The whole-circuit benches carry the trim search (about 10 s).
 
 | Bench | tt (min) | ss_cold (min) | ff_hot (min) | Simulated |
 |---|---|---|---|---|
-| chain | 18.1 | 16.9 | 24.3 | 102 us with the clock paused for 100 us |
-| inl | 14.4 | 13.2 | 18.8 | 0.5 us of quench slope, then 2.5 us with eight pulses |
-| readback | 14.9 | 13.5 | 17.2 | three decks of 1.73 us, at -20, 27 and 85 C, side by side |
-| wake | 8.7 | 8.2 | 10.9 | 1.72 us; at ff_hot with every node saved on a 10 ps grid for the device ratings |
-| agreement | 8.8 | | | 0.84 us of the macro for the model's parameters beside 1.27 us of the whole circuit (6.8 minutes alone on one core) |
-| core | 7.3 | 6.3 | 6.5 | core alone, 0.4 us |
-| flow | 6.0 | | | the stock OpenROAD flow, 5.0 CPU minutes; `make flow` runs it once more before sign-off |
-| ring_tc | 3.9 | 3.3 | 4.0 | six runs of 22 ns, core alone |
-| power | 3.6 | 2.8 | 3.4 | 0.8 us |
-| powerdown | 2.4 | 2.3 | 3.0 | 2.0 us; at ff_hot also an operating point of the routed logic |
-| startup | 2.6 | 5.5 | 2.6 | bias alone, 12.5 us |
-| jitter | 2.7 | 2.5 | 2.9 | core, quench and comparator |
-| comparator, bias_loop, quench, comparator_loop | up to 1.6 | up to 1.6 | up to 1.5 | blocks alone |
-| dnl | | | | 17 ns, each corner and 20 mismatch samples at tt, 17.2 minutes for the samples in all |
-| density | | | | 4.65 ns of the core alone and 17,400 model conversions a sample, 7.8 minutes for 20 samples in all (about 1,700 conversions a second under that load, 3,400 on a free core) |
-| widths | | | | 20 mismatch samples at tt, 5.6 minutes in all |
-| logic, reset | 0.05 | | | Icarus, 2.7 s and under 0.1 s |
+| chain | 15.8 | 14.9 | 21.7 | 102 us with the clock paused for 100 us |
+| inl | 12.7 | 11.5 | 16.8 | 0.5 us of quench slope, then 2.5 us with eight pulses |
+| readback | 13.3 | 12.0 | 15.2 | three decks of 1.73 us, at -20, 27 and 85 C, side by side |
+| wake | 8.0 | 7.6 | 10.0 | 1.72 us; at ff_hot with every node saved on a 10 ps grid for the device ratings |
+| agreement | 7.9 | | | 0.84 us of the macro for the model's parameters beside 1.27 us of the whole circuit (6.8 minutes alone on one core) |
+| core | 7.1 | 6.3 | 6.1 | core alone, 0.4 us |
+| flow | 4.6 | | | the stock OpenROAD flow, about 4 CPU minutes; `make flow` runs it once more before sign-off |
+| ring_tc | 3.6 | 3.1 | 3.1 | six runs of 22 ns, core alone |
+| power | 3.0 | 2.8 | 3.6 | 0.8 us |
+| powerdown | 3.5 | 2.9 | 2.8 | 2.0 us, an operating point of the routed logic behind its switch, and at tt a 20 ns ramp of the switch |
+| startup | 2.2 | 4.8 | 2.3 | bias alone, 12.5 us |
+| jitter | 2.7 | 2.2 | 2.5 | core, quench and comparator |
+| comparator, bias_loop, quench, comparator_loop | up to 1.3 | up to 1.2 | up to 1.1 | blocks alone |
+| dnl | | | | 17 ns, each corner and 20 mismatch samples at tt, 16.0 minutes for the samples in all |
+| density | | | | 4.65 ns of the core alone and about 17,400 model conversions a sample, 5.8 minutes for 20 samples in all |
+| widths | | | | 20 mismatch samples at tt, 3.6 minutes in all |
+| logic, reset | 0.05 | | | Icarus, about 3 s and under 0.1 s |
 
-On a free core a density sample takes about 17 s (12 s of core deck and 5 s of model), so the 20 samples need about 5.7 CPU minutes, a little over the 5 minutes aimed at; under CI's load each took about 22 s of wall time. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long; each bench prints the count as `decks_rerun`, and none was rerun in this run. `make sim` took 3.6 minutes on one core, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
+On a free core a density sample takes about 17 s (12 s of core deck and 5 s of model, about 3,400 conversions a second), so the 20 samples need about 5.7 CPU minutes, a little over the 5 minutes aimed at. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long; each bench prints the count as `decks_rerun`, and none was rerun in this run. `make sim` took 4.2 minutes on one core, and `make model-run` runs well under a second once `make model` (30 s) has built the model.

@@ -24,9 +24,11 @@ The `powerdown` bench now simulates the routed netlist at every corner with its 
 
 The bench still takes the larger of the Liberty sum and the SPICE figure for the logic. With the switch the Liberty sum (0.232 uA) is now the larger by a factor of twenty, because it assumes the logic on VDD.
 
-## Open
+## Release against the clock
 
-At tt enl rises 6.4 ns after enable, while the `wake` bench releases enable 4.9 ns before a clk edge. The logic therefore leaves reset one clk period later than before and arms at 745 ns instead of 725 ns, and the bench's avalanche aimed 1 ns after arming comes before it. The first release then gives no code, and `wake_up` reads 1485 ns at tt against 1000 ns. In use the release is not aligned to clk, and the switch adds at most one clk period (20 ns) to the wake time. Either the bench's avalanche has to follow arming again, or enl has to rise within 4.9 ns at every corner, which needs a wider header or less decoupling. Doubling the header, the gate pull-down and the sense delay's speed still gave 6.2 ns at ss and -20 C in a deck of the switch alone with 1 pF on vddl.
+At tt enl rises 6.4 ns after enable. The benches released enable 5 ns before a clk edge, so the logic now left reset one clk period later than before and armed at 745 ns instead of 725 ns in `wake`, and the avalanche aimed 1 ns after arming came before it: the first release gave no code, and `wake_up` read 1485 ns at tt. In use the release is not aligned to clk, and the switch adds at most one clk period (20 ns) to the wake time. The whole-circuit decks now release enable 15 ns before a clk edge (`wake` at 190 ns, the others at 50 ns), so the logic's enable meets that edge at every corner and each avalanche still comes where the deck aims it.
+
+The header's drop while the counter runs at the ring's rate is an estimate (0.1 mA through 54 ohm): a transient of the routed logic counting behind the header was started and stopped unfinished, because it ran too long.
 
 ## Runs
 
@@ -42,6 +44,6 @@ All figures come from the extracted core with the schematic blocks.
 | vddl_rise_ns | | 4.06 ns | `powerdown`, tt |
 | enl_rise_ns | | 6.40 ns | `powerdown`, tt |
 
-`signoff sim signoff/haapulsewidth.toml wake --corner tt` gave wake_ns = 1485 ns (arm at 745 ns), code_after_release = 227, writes_in_power_down = 0 and awake_missing = 0.
+`signoff sim signoff/haapulsewidth.toml wake --corner tt` gave wake_ns = 1485 ns (arm at 745 ns) with the release 5 ns before a clk edge, and 635 ns at tt, ss_cold and ff_hot with the release 15 ns before it, with no result in power-down and awake after every release. At ff_hot the device ratings read 3.511 V (hv gate), 3.761 V (hv drain-source), 1.614 V (lv gate) and 1.470 V (lv drain-source), the new devices adding no higher figure. `make sim` gave codes 42, 136 and 227 as before.
 
 The "before" figures are from `powerdown` at ff_hot in CI's run of c40b331. The after figures are from `signoff sim signoff/haapulsewidth.toml powerdown --corner ff_hot` and `--corner tt` on the routed netlist of `make flow`.
