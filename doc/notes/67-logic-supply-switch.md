@@ -47,3 +47,5 @@ All figures come from the extracted core with the schematic blocks.
 `signoff sim signoff/haapulsewidth.toml wake --corner tt` gave wake_ns = 1485 ns (arm at 745 ns) with the release 5 ns before a clk edge, and 635 ns at tt, ss_cold and ff_hot with the release 15 ns before it, with no result in power-down and awake after every release. At ff_hot the device ratings read 3.511 V (hv gate), 3.761 V (hv drain-source), 1.614 V (lv gate) and 1.470 V (lv drain-source), the new devices adding no higher figure. `make sim` gave codes 42, 136 and 227 as before.
 
 The "before" figures are from `powerdown` at ff_hot in CI's run of c40b331. The after figures are from `signoff sim signoff/haapulsewidth.toml powerdown --corner ff_hot` and `--corner tt` on the routed netlist of `make flow`.
+
+CI's run of cec1c9d on a clean clone gave the same power-down figures (0.670 uA at ff_hot, 0.248 uA at tt, 0.239 uA at ss_cold), wake_up of 635 ns at every corner, and codes 46, 93, 140, 186 and 224 in `agreement`, within 1 LSB of the model.
