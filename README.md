@@ -101,7 +101,7 @@ The figures below come from the same CI run of cec1c9d.
 
 ## Real-number model
 
-`model/hpw_model.sv` is the macro's behaviour in SystemVerilog. The anode is a piecewise-linear real, carried as its value and slope since the last event, and `rtl/hpw_ctrl.sv` itself counts and decodes the model's ring. Every parameter can be set by a plus-argument (`+name=value`); the defaults are the block runs of `agreement` at tt.
+`model/hpw_model.sv` is the macro's behaviour in SystemVerilog. The anode is a piecewise-linear real, carried as its value and slope since the last event, and `rtl/hpw_ctrl.sv` itself counts and decodes the model's ring. Every parameter can be set by a plus-argument (`+name=value`); the defaults are the extracted-core block runs of `agreement` at tt, as in CI's run of cec1c9d.
 
 | Part | Behaviour | Parameters |
 |---|---|---|
@@ -116,7 +116,7 @@ The figures below come from the same CI run of cec1c9d.
 Two benches run the model under signoff:
 
 - `density` (code_density_inl, 20 mismatch samples at tt) times each stage of the drawn core alone over 4.65 ns (12 crossings after the release at an ideal 5 uA), then ramps the EN width from 1.5 ns to 1030 stage delays in steps of a 17.37th of the mean stage delay, about 17,400 conversions, drops the first and last codes with hits and code 1023, and reports the largest DNL and the INL of the cumulative counts. The quench and comparator keep their typical parameters there, because the ramp is set in EN width. Each sample writes the model's counts to `model_density.txt` in its run folder.
-- `agreement` (model_agreement, tt) runs two decks side by side after the trim search: `benches/model_macro.sp`, the macro without the logic, for the parameters, and `benches/agreement.sp`, the whole circuit with the logic, which converts avalanches at 1.53, 1.91, 2.29, 2.66 and 2.98 V with the host acknowledging as soon as `ready` rises. It then runs the model at the same excess biases and prints both codes.
+- `agreement` (model_agreement, tt) runs two decks side by side after the trim search: `benches/model_macro.sp`, the macro without the logic, for the parameters, and `benches/agreement.sp`, the whole circuit with the logic, which converts avalanches at 1.53, 1.91, 2.29, 2.66 and 2.98 V with the host acknowledging as soon as `ready` rises. The host is a bench part, a controlled source that copies `ready` onto `ack` through the bench's 1 kohm input, outside the macro. It then runs the model at the same excess biases and prints both codes.
 
 ## Logic
 
@@ -124,7 +124,7 @@ Two benches run the model under signoff:
 
 - `logic` (logic_bench): `tests/hpw_ctrl_bench.sv` in Icarus around the model. It freezes the model's ring in the middle of every fine phase, on both sides of every ph0 and ph2 crossing and inside their clock buffers' windows, at all fifteen carries into the high counter and at the overflow; it moves the clocks and the ph0 latch pair early for the downward correction, spreads the stage delays by up to 8%, lets the comparator's fall delay grow with the width, and runs overrange, afterpulses, ack and re-arm, enable dropped mid-pulse and the wake sequence. Each code is judged against the EN width walked over the model's own stage delays, never against a copy of the decode. It prints `failures` and `checks`.
 - `reset` (logic_reset): `tests/hpw_ctrl_reset.sv`, the RTL alone in Icarus, sampled at every clk edge and output change from the first reset edge through two wakes, fails on any unknown or floating output.
-- `flow` (logic_setup_slack, logic_hold_slack, logic_route_violations): `scripts/logic_flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`) with CORNERS slow and fast, a 5% derate, fill cells without decap and a clock tree within the Liberty fanout of 8, and prints the worst setup and hold slack over both corners and the detailed router's violations. `flow/hpw_ctrl.sdc` sets ck0 and ck2 at 1.39 ns, eight of the shortest stage delay over the corners on the extracted core (174.8 ps, `dnl` at ff_hot), ck2 a quarter period after ck0, clk at 50 MHz, and bounds the paths from the counter, the flag and the latch inputs into the result register by 1.97 ns: the shortest done-to-write delay, 3.77 ns (`core` at ff_hot), less 0.8 ns for the latches and 1.0 ns for a marginal Schmitt edge. Those two are conservative estimates, not measured. The crossings into clk are declared asynchronous. A synthesis hook lets ABC collapse the decode before mapping (design note 63).
+- `flow` (logic_setup_slack, logic_hold_slack, logic_route_violations): `scripts/logic_flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`) with CORNERS slow and fast, a 5% derate, fill cells without decap and a clock tree within the Liberty fanout of 8, and prints the worst setup and hold slack over both corners and the detailed router's violations. `flow/hpw_ctrl.sdc` sets ck0 and ck2 at 1.39 ns, eight of the shortest stage delay over the corners on the extracted core (174.8 ps, `dnl` at ff_hot in CI's run of cec1c9d), ck2 a quarter period after ck0, clk at 50 MHz, and bounds the paths from the counter, the flag and the latch inputs into the result register by 1.97 ns: the shortest done-to-write delay, 3.77 ns on the extracted core (`core` at ff_hot in the same run), less 0.8 ns for the latches and 1.0 ns for a marginal Schmitt edge. Those two are conservative estimates, not measured. The crossings into clk are declared asynchronous. A synthesis hook lets ABC collapse the decode before mapping (design note 63).
 
 `make flow` runs the same script into `build/flow` and leaves the routed netlist in `build/flow/hpw_ctrl.routed.v`, which `powerdown` reads for the logic's leakage: the sum of Liberty leakage over every routed cell with the larger of the fast and slow views, and at every corner an operating point of the routed netlist from the kit's SPICE cells behind its supply switch in power-down, of which the larger is taken.
 
