@@ -39,7 +39,7 @@ while code < 8
   alterparam trim_code = $&code
   reset
   option temp=27
-  tran 1n 1.5u
+  tran 1n 1.5u 0 20n
   meas tran iq_avg avg i(vmq) from=1.3u to=1.5u
   let iq_ua = iq_avg * 1e6
   echo "iq_code$&code = $&iq_ua"

@@ -14,11 +14,11 @@ venable enable_s 0 pwl(0 0 50n 0 50.1n {vdd})
 
 * Excess bias for each avalanche
 vvex vex_s 0 pwl(0 1.5 880n 1.5 890n 2.25 1130n 2.25 1140n 3.0 1370n 3.0 1380n 1.5
-+ 1600n 1.5 1610n 2.25 101600n 2.25 101610n 3.0)
++ 101600n 1.5 101610n 3.0)
 
 * Avalanches: 1.5 V at 650 ns with afterpulses, 2.25 V, 3.0 V, 1.5 V 1 ns after the
-* core is armed again (at the clk edge of 1385 ns), 2.25 V after 100 us, and a 300 ns
-* pulse (switch held 245 ns), overrange wherever the stage delay is below 293 ps
+* core is armed again (at the clk edge of 1385 ns), 1.5 V after 100 us, and a 276 ns
+* pulse (switch held 220 ns), overrange wherever the stage delay is below 269 ps
 vtrig trig 0 pwl(0 0
 + 650.0n 0 650.05n 1 650.5n 1 650.55n 0
 + 661.5n 0 661.55n 1 662.0n 1 662.05n 0
@@ -29,7 +29,7 @@ vtrig trig 0 pwl(0 0
 + 1150.7n 0 1150.75n 1 1151.2n 1 1151.25n 0
 + 1386.2n 0 1386.25n 1 1386.7n 1 1386.75n 0
 + 101400.9n 0 101400.95n 1 101401.4n 1 101401.45n 0
-+ 101650.2n 0 101650.25n 1 101895.2n 1 101895.25n 0)
++ 101650.2n 0 101650.25n 1 101870.2n 1 101870.25n 0)
 
 * Acknowledge each result
 vack ack_s 0 pwl(0 0 800n 0 800.1n {vdd} 840n {vdd} 840.1n 0
@@ -44,7 +44,7 @@ set num_threads=1
 set xtrtol=7
 save v(en) v(ready) v(awake) v(arm) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xm.xcore.ph0) v(xm.xcore.ph4) v(vdd) v(anode)
-tran 100p 102100n 0 50n
+tran 100p 102040n 0 50n
 let half = vecmax(v(vdd)) / 2
 let dph0 = v(xm.xcore.ph0) - v(xm.xcore.ph4)
 

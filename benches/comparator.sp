@@ -77,9 +77,9 @@ foreach celsius corner -20 85
   end
   * simulate power-down only in the first run
   if index = 0
-    tran 20p 1.2u
+    tran 20p 1.2u 0 50p
   else
-    tran 20p 260n
+    tran 20p 260n 0 50p
   end
 
   * measure delays from VREF to VDD/2

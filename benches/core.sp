@@ -37,7 +37,8 @@ cq7 q7 0 2f
 set num_threads=1
 save v(en) v(arm) v(busy) v(done) v(wr) v(ck0) v(xdut.run) v(xdut.runb) v(xdut.strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.ph5) v(xdut.ph6) v(xdut.ph7)
 echo "running four en pulses"
-tran 20p 400n
+* Cap the step at 100 ps, not at the 20 ps print step, so that the frozen spans run fast
+tran 20p 400n 0 100p
 
 * read the hold state before the first pulse
 echo "reading the hold state"

@@ -17,32 +17,36 @@ vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd})
 venable enable_s 0 pwl(0 0 50n 0 50.1n {vdd})
 vvex vex_s 0 0
 vtrig trig 0 0
+* One pulse a slot, 15 ns after the clk edge that arms the core
+* Each acknowledge starts 5 ns after the clk edge at which ready rises for the
+* latest write over the corners (9 ns after the pulse ends, at ss_cold), or an edge
+* later where that write comes within 4 ns of an edge.
 vpulse anode_s 0 pwl(0 0
 + 600.0n 0 {600.0n+0.3n} {vtop} {600.0n+0.3n+(w1-above_rise-above_fall)*1n} {vtop}
 + {600.0n+0.3n+(w1-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {600.0n+1.3n+(w1-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
-+ 735.0n 0 {735.0n+0.3n} {vtop} {735.0n+0.3n+(w2-above_rise-above_fall)*1n} {vtop}
-+ {735.0n+0.3n+(w2-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {735.0n+1.3n+(w2-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
-+ 880.0n 0 {880.0n+0.3n} {vtop} {880.0n+0.3n+(w3-above_rise-above_fall)*1n} {vtop}
-+ {880.0n+0.3n+(w3-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {880.0n+1.3n+(w3-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
-+ 1030.0n 0 {1030.0n+0.3n} {vtop} {1030.0n+0.3n+(w4-above_rise-above_fall)*1n} {vtop}
-+ {1030.0n+0.3n+(w4-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1030.0n+1.3n+(w4-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
-+ 1190.0n 0 {1190.0n+0.3n} {vtop} {1190.0n+0.3n+(w5-above_rise-above_fall)*1n} {vtop}
-+ {1190.0n+0.3n+(w5-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1190.0n+1.3n+(w5-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
-+ 1360.0n 0 {1360.0n+0.3n} {vtop} {1360.0n+0.3n+(w6-above_rise-above_fall)*1n} {vtop}
-+ {1360.0n+0.3n+(w6-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1360.0n+1.3n+(w6-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
-+ 1540.0n 0 {1540.0n+0.3n} {vtop} {1540.0n+0.3n+(w7-above_rise-above_fall)*1n} {vtop}
-+ {1540.0n+0.3n+(w7-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1540.0n+1.3n+(w7-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
-+ 1725.0n 0 {1725.0n+0.3n} {vtop} {1725.0n+0.3n+(w8-above_rise-above_fall)*1n} {vtop}
-+ {1725.0n+0.3n+(w8-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1725.0n+1.3n+(w8-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0)
++ 700.0n 0 {700.0n+0.3n} {vtop} {700.0n+0.3n+(w2-above_rise-above_fall)*1n} {vtop}
++ {700.0n+0.3n+(w2-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {700.0n+1.3n+(w2-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
++ 820.0n 0 {820.0n+0.3n} {vtop} {820.0n+0.3n+(w3-above_rise-above_fall)*1n} {vtop}
++ {820.0n+0.3n+(w3-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {820.0n+1.3n+(w3-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
++ 940.0n 0 {940.0n+0.3n} {vtop} {940.0n+0.3n+(w4-above_rise-above_fall)*1n} {vtop}
++ {940.0n+0.3n+(w4-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {940.0n+1.3n+(w4-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
++ 1060.0n 0 {1060.0n+0.3n} {vtop} {1060.0n+0.3n+(w5-above_rise-above_fall)*1n} {vtop}
++ {1060.0n+0.3n+(w5-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1060.0n+1.3n+(w5-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
++ 1200.0n 0 {1200.0n+0.3n} {vtop} {1200.0n+0.3n+(w6-above_rise-above_fall)*1n} {vtop}
++ {1200.0n+0.3n+(w6-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1200.0n+1.3n+(w6-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
++ 1340.0n 0 {1340.0n+0.3n} {vtop} {1340.0n+0.3n+(w7-above_rise-above_fall)*1n} {vtop}
++ {1340.0n+0.3n+(w7-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1340.0n+1.3n+(w7-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0
++ 1500.0n 0 {1500.0n+0.3n} {vtop} {1500.0n+0.3n+(w8-above_rise-above_fall)*1n} {vtop}
++ {1500.0n+0.3n+(w8-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0.5 {1500.0n+1.3n+(w8-above_rise-above_fall)*1n+(vtop-0.5)/quench_slope*1n} 0)
 rpulse anode_s anode 100
 vack ack_s 0 pwl(0 0
-+ 660.0n 0 660.1n {vdd} 680.0n {vdd} 680.1n 0
-+ 804.0n 0 804.1n {vdd} 824.0n {vdd} 824.1n 0
-+ 957.0n 0 957.1n {vdd} 977.0n {vdd} 977.1n 0
-+ 1116.0n 0 1116.1n {vdd} 1136.0n {vdd} 1136.1n 0
-+ 1285.0n 0 1285.1n {vdd} 1305.0n {vdd} 1305.1n 0
-+ 1463.0n 0 1463.1n {vdd} 1483.0n {vdd} 1483.1n 0
-+ 1652.0n 0 1652.1n {vdd} 1672.0n {vdd} 1672.1n 0)
++ 650.0n 0 650.1n {vdd} 660.0n {vdd} 660.1n 0
++ 770.0n 0 770.1n {vdd} 780.0n {vdd} 780.1n 0
++ 890.0n 0 890.1n {vdd} 900.0n {vdd} 900.1n 0
++ 1010.0n 0 1010.1n {vdd} 1020.0n {vdd} 1020.1n 0
++ 1150.0n 0 1150.1n {vdd} 1160.0n {vdd} 1160.1n 0
++ 1290.0n 0 1290.1n {vdd} 1300.0n {vdd} 1300.1n 0
++ 1450.0n 0 1450.1n {vdd} 1460.0n {vdd} 1460.1n 0)
 
 .control
 set num_threads=1
@@ -51,7 +55,7 @@ set xtrtol=7
 save v(en) v(done) v(ready) v(vdd) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xm.xcore.ph0) v(xm.xcore.ph1) v(xm.xcore.ph2) v(xm.xcore.ph3)
 + v(xm.xcore.ph4) v(xm.xcore.ph5) v(xm.xcore.ph6) v(xm.xcore.ph7)
-tran 100p 1845n 0 10n
+tran 100p 1610n 0 10n
 let half = vecmax(v(vdd)) / 2
 let codev = (v(c9) gt half)*512 + (v(c8) gt half)*256 + (v(c7) gt half)*128 + (v(c6) gt half)*64
 + + (v(c5) gt half)*32 + (v(c4) gt half)*16 + (v(c3) gt half)*8 + (v(c2) gt half)*4
@@ -62,7 +66,7 @@ let d2 = v(xm.xcore.ph2) - v(xm.xcore.ph6)
 let d3 = v(xm.xcore.ph3) - v(xm.xcore.ph7)
 
 * Each conversion: freeze time, pair differences, code, EN width
-compose starts values 595e-9 730e-9 875e-9 1025e-9 1185e-9 1355e-9 1535e-9 1720e-9
+compose starts values 595e-9 695e-9 815e-9 935e-9 1055e-9 1195e-9 1335e-9 1495e-9
 let k = 1
 while k <= 8
   let start = starts[k - 1]
@@ -89,8 +93,8 @@ while k <= 8
   let k = k + 1
 end
 * Ring stage delay over 10 periods of the last pulse
-meas tran ring_a when d0=0 rise=2 td=1720e-9
-meas tran ring_b when d0=0 rise=12 td=1720e-9
+meas tran ring_a when d0=0 rise=2 td=1495e-9
+meas tran ring_b when d0=0 rise=12 td=1495e-9
 let stage_delay = (ring_b - ring_a) / 80
 echo "stage_delay = $&stage_delay"
 let swing = vecmax(v(vdd))

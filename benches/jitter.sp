@@ -60,7 +60,7 @@ set num_threads=1
 
 * take the corner's quench slope and stage delay
 save v(spad) v(xcore.ph0) v(xcore.ph4)
-tran 20p 80n
+tran 20p 80n 0 200p
 meas tran t_high when v(spad)=2.9 fall=1 td=5n
 meas tran t_low when v(spad)=1.15 fall=1 td=5n
 let pair = v(xcore.ph0) - v(xcore.ph4)

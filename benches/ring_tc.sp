@@ -23,42 +23,36 @@ cck2 ck2 0 5f
 .control
 set num_threads=1
 save v(xdut.ph0) v(xdut.ph4) i(vdd)
-
-* run at the corner temperature
-echo "running at the corner temperature"
-tran 20p 22n
-let pair = v(xdut.ph0) - v(xdut.ph4)
-meas tran start when pair=0 rise=1 td=7n
-meas tran stop when pair=0 rise=4 td=7n
-meas tran current avg i(vdd) from=$&start to=$&stop
-let period = (stop - start) / 3
-let td_ps_corner = period / 8 * 1e12
-let ring_ua = -current * 1e6
-echo "td_ps_corner = $&td_ps_corner"
-echo "ring_ua = $&ring_ua"
-set periods = ( $&period )
+set periods = ( )
+set currents = ( )
 
 * sweep temperature, overriding the corner's .temp
+* The last crossing measured comes at 18.5 ns at ss_cold and -20 C.
 foreach celsius -20 0 27 50 85
   option temp=$celsius
   echo "running at $celsius C"
-  tran 20p 22n
+  tran 20p 20n
   let pair = v(xdut.ph0) - v(xdut.ph4)
   meas tran start when pair=0 rise=1 td=7n
   meas tran stop when pair=0 rise=4 td=7n
+  meas tran current avg i(vdd) from=$&start to=$&stop
   let period = (stop - start) / 3
+  let drawn = -current
   set periods = ( $periods $&period )
+  set currents = ( $currents $&drawn )
 end
 
 * reduce to the temperature coefficient
 compose temps values -20 0 27 50 85
 compose periods values $periods
-let delays = periods[1,5] / 8 * 1e12
+let delays = periods / 8 * 1e12
 let td_ps_m20 = delays[0]
 let td_ps_0 = delays[1]
 let td_ps_27 = delays[2]
 let td_ps_50 = delays[3]
 let td_ps_85 = delays[4]
+compose currents values $currents
+let ring_ua = currents[2] * 1e6
 let drift = abs(delays / td_ps_27 - 1) / (abs(temps - 27) + (temps eq 27)) * 1e6
 let tc_ppm_k = vecmax(drift)
 let period_min_ns = vecmin(periods) * 1e9
@@ -69,5 +63,6 @@ echo "td_ps_50 = $&td_ps_50"
 echo "td_ps_85 = $&td_ps_85"
 echo "tc_ppm_k = $&tc_ppm_k"
 echo "period_min_ns = $&period_min_ns"
+echo "ring_ua = $&ring_ua"
 .endc
 .end

@@ -92,7 +92,7 @@ xload6 q6 c6 r6 0 loads
 .control
 set num_threads=1
 save i(vh5) i(vl5) v(xdut5.kick) i(vmq1) i(vmq2) i(vmq3) i(vmq4) i(vmq5) i(vmq6) i(vmc5) i(vmr5)
-tran 2n 12.5u
+tran 2n 12.5u 0 10n
 
 * find when each iq enters its 2% band for good
 * A case whose core settles before its last supply arrives counts as 0 ns.

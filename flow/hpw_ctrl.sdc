@@ -3,7 +3,7 @@
 # Set the write budget
 # LATCH_NS and SCHMITT_NS are placeholders until the core bench measures them.
 set RING_PERIOD_NS 1.39
-set DONE_TO_WRITE_NS 3.77
+set DONE_TO_WRITE_NS 3.74
 set LATCH_NS 0.8
 set SCHMITT_NS 1.0
 set WRITE_BUDGET_NS [expr {$DONE_TO_WRITE_NS - $LATCH_NS - $SCHMITT_NS}]
