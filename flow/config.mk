@@ -21,13 +21,26 @@ export ABC_CLOCK_PERIOD_IN_PS = 1390
 
 # Floorplan
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(HPW_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(HPW_FLOW)/fastroute.tcl
+
+# Spread the cells evenly over the core
+# At 0.60 the placer packed them into the middle, and the detailed router's
+# worker there took most of its time. An addon of 0 sets the density 1% above
+# the even spread.
+export PLACE_DENSITY_LB_ADDON = 0
 
 # Keep the clock tree within the Liberty fanout of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# Give each pin one access point in global and detailed routing
+# On these tracks nearly every signal pin has an on-track via point. The default
+# of three adds off-track points, each a line across the router's search grid,
+# which grew about fivefold in each direction. DETAILED_ROUTE_ARGS replaces the
+# stock arguments, so they are repeated.
+export PRE_GLOBAL_ROUTE_TCL = $(HPW_FLOW)/access_points.tcl
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1 -min_access_points 1
 
 # Fill without decap cells, which leak about ten times more per area
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
