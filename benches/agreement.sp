@@ -10,18 +10,24 @@ vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd})
 * Release 15 ns before a clk edge, which the logic's enable meets after vddl is up
 venable enable_s 0 pwl(0 0 50n 0 50.1n {vdd})
 
-* Excess bias steps between avalanches
-vvex vex_s 0 pwl(0 1.53 632n 1.53 633n 1.91 765n 1.91 766n 2.29 909n 2.29 910n 2.66 1065n 2.66 1066n 2.98)
+* Excess biases of up to three avalanches, and the slots after the first two
+* The bench runs this deck twice, side by side, with the excess biases split
+* between the two runs.
+.param vex1=1.53 vex2=1.91 vex3=2.98 slot1=121.4n slot2=133.1n count=3
+.csparam slot1={slot1} slot2={slot2} count={count}
 
-* One avalanche a slot, each the EN width at tt plus 110 ns
+* Excess bias steps, 60 ns ahead of the next avalanche
+vvex vex_s 0 pwl(0 {vex1} {540.3n+slot1} {vex1} {541.3n+slot1} {vex2}
++ {540.3n+slot1+slot2} {vex2} {541.3n+slot1+slot2} {vex3})
+
+* One avalanche a slot, each slot the EN width at tt plus 110 ns
 * The host acknowledges as soon as ready rises, so the logic re-arms two clock
-* cycles after ready.
+* cycles after ready. The third avalanche closes the switch only where count is 3.
 vtrig trig 0 pwl(0 0
 + 600.3n 0 600.35n 1 600.8n 1 600.85n 0
-+ 721.7n 0 721.75n 1 722.2n 1 722.25n 0
-+ 854.8n 0 854.85n 1 855.3n 1 855.35n 0
-+ 999.4n 0 999.45n 1 999.9n 1 999.95n 0
-+ 1155.4n 0 1155.45n 1 1155.9n 1 1155.95n 0)
++ {600.3n+slot1} 0 {600.35n+slot1} 1 {600.8n+slot1} 1 {600.85n+slot1} 0
++ {600.3n+slot1+slot2} 0 {600.35n+slot1+slot2} {count-2} {600.8n+slot1+slot2} {count-2}
++ {600.85n+slot1+slot2} 0)
 ehost ack_s 0 ready 0 1
 
 .control
@@ -29,16 +35,20 @@ set num_threads=1
 * Keep the analog time-step control that XSPICE parts would otherwise tighten
 set xtrtol=7
 save v(en) v(ready) v(vdd) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 100p 1266n 0 10n
+* Run 110 ns past the last avalanche
+let stop = 710.3e-9 + slot1 + (count - 2) * slot2
+tran 100p $&stop 0 10n
 let half = vecmax(v(vdd)) / 2
 let codev = (v(c9) gt half)*512 + (v(c8) gt half)*256 + (v(c7) gt half)*128 + (v(c6) gt half)*64
 + + (v(c5) gt half)*32 + (v(c4) gt half)*16 + (v(c3) gt half)*8 + (v(c2) gt half)*4
 + + (v(c1) gt half)*2 + (v(c0) gt half)
 
 * Code and EN width of each avalanche
-compose starts values 595.3e-9 716.7e-9 849.8e-9 994.4e-9 1150.4e-9
+let starts = vector(3) * 0 + 595.3e-9
+let starts[1] = 595.3e-9 + slot1
+let starts[2] = 595.3e-9 + slot1 + slot2
 let k = 1
-while k <= 5
+while k <= count
   let start = starts[k - 1]
   meas tran t_ready when v(ready)=$&half rise=1 td=$&start
   let t_code = t_ready + 2e-9

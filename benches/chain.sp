@@ -44,7 +44,8 @@ set num_threads=1
 set xtrtol=7
 save v(en) v(ready) v(awake) v(arm) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xm.xcore.ph0) v(xm.xcore.ph4) v(vdd) v(anode)
-tran 100p 102040n 0 50n
+* Let the step grow to 200 ns while the clock is paused
+tran 100p 102040n 0 200n
 let half = vecmax(v(vdd)) / 2
 let dph0 = v(xm.xcore.ph0) - v(xm.xcore.ph4)
 

@@ -57,7 +57,7 @@ xloadn load en 0 0 sg13_lv_nmos w=0.3u l=0.13u
 .control
 set num_threads=1
 save v(en) v(anode) v(vdd)
-tran 20p 170n
+tran 20p 170n 0 50p
 
 * measure both widths at VDD/2
 let half = vecmax(v(vdd))/2

@@ -351,7 +351,7 @@ The design's own rows, from the same run:
      - Limit
      - Source (bench)
    * - wrong conversions among six: afterpulses, an avalanche at re-arming, a 100 us
-       wait, a 300 ns pulse
+       wait, a 276 ns pulse
      - 0
      - 2
      - 0

@@ -45,7 +45,7 @@ the README, from the CI run that it names. A row name is a row of
      - The 7-bit counter wraps after 128 periods, so a 260 ns pulse reads as code 16.
      - serious
      - Sticky carry; the code saturates at 1023.
-     - ``chain`` 300 ns pulse (conversions_right); RTL test of the conversion control
+     - ``chain`` 276 ns pulse (conversions_right); RTL test of the conversion control
    * - 5
      - ``enable`` falling mid-pulse looks like the end of a conversion, and at release a
        floating anode gives a spurious pulse.

@@ -524,10 +524,33 @@ proc bench::density {} {
 proc bench::agreement {trim_code} {
     variable root
     bench::compile_logic
-    set decks [list \
-        [list model_macro "model parameters" [bench::body benches/model_macro.sp $trim_code]] \
-        [list agreement "whole-circuit agreement" [bench::body benches/agreement.sp $trim_code]]]
-    lassign [bench::run_decks $decks] blocks circuit
+
+    # Split the excess biases over two whole-circuit decks, each slot the EN
+    # width at tt plus 110 ns
+    set runs {
+        agreement_a {1.53 1.91 2.98} {121.4 133.1}
+        agreement_b {2.29 2.66} {144.6 156.0}
+    }
+    set decks [list [list model_macro "model parameters" [bench::body benches/model_macro.sp $trim_code]]]
+    foreach {name levels slots} $runs {
+        set padded [concat $levels [lrepeat [expr {3 - [llength $levels]}] [lindex $levels end]]]
+        lassign $padded vex1 vex2 vex3
+        lassign $slots slot1 slot2
+        set params ".param vex1=$vex1 vex2=$vex2 vex3=$vex3 slot1=${slot1}n slot2=${slot2}n count=[llength $levels]"
+        lappend decks [list $name "whole-circuit agreement" \
+            [bench::body benches/agreement.sp $trim_code [list {^\s*\.param\s+vex1\s*=} $params]]]
+    }
+    set results [bench::run_decks $decks]
+    set blocks [lindex $results 0]
+
+    # Gather the circuit's codes and widths by excess bias
+    set circuit [dict create]
+    foreach {name levels slots} $runs figures [lrange $results 1 end] {
+        foreach level $levels k {1 2 3} {
+            if {$level eq ""} break
+            dict set circuit $level [list [hpw::figure $figures code_$k] [hpw::figure $figures en_width_$k]]
+        }
+    }
 
     # Take the parameters from the block runs
     set parameters [model::ring_timing $blocks]
@@ -563,11 +586,13 @@ proc bench::agreement {trim_code} {
     set model_codes [model::codes $output]
     if {[llength $model_codes] != [llength $vex]} {hpw::fail "the model gave [llength $model_codes] codes for [llength $vex] excess biases"}
     set worst 0
-    foreach v $vex model_code $model_codes k {1 2 3 4 5} {
-        set code [expr {round([hpw::figure $circuit code_$k])}]
+    foreach v $vex model_code $model_codes {
+        if {![dict exists $circuit $v]} {hpw::fail "no whole-circuit deck converted $v V"}
+        lassign [dict get $circuit $v] code width
+        set code [expr {round($code)}]
         bench::emit code_[string map {. v} $v] $code
         bench::emit model_code_[string map {. v} $v] $model_code
-        bench::emit en_width_[string map {. v} $v]_ns [expr {[hpw::figure $circuit en_width_$k] * 1e9}]
+        bench::emit en_width_[string map {. v} $v]_ns [expr {$width * 1e9}]
         set worst [expr {max($worst, abs($model_code - $code))}]
     }
     bench::emit code_diff_lsb $worst

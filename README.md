@@ -52,13 +52,13 @@ The figures come from the CI run `.ci/run` of commit cec1c9d on a clean clone (2
 | lv gate voltage (V) | at most 1.65 |  |  | 1.61 | extracted | wake |
 | lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.47 | extracted | wake |
 
-The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 300 ns pulse is overrange (code 1023) only where the stage delay is below 293 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 325 cells of the routed netlist, the larger of two figures: 0.232 uA from the fast and slow Liberty views, which assume the logic on VDD, and an operating point of the routed netlist built from the kit's SPICE cells behind its supply switch (0.012 uA at ff_hot). Before the switch, the logic on VDD leaked 2.32 uA at ff and 85 C (design notes 64 and 67).
+The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 276 ns pulse is overrange (code 1023) only where the stage delay is below 269 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 325 cells of the routed netlist, the larger of two figures: 0.232 uA from the fast and slow Liberty views, which assume the logic on VDD, and an operating point of the routed netlist built from the kit's SPICE cells behind its supply switch (0.012 uA at ff_hot). Before the switch, the logic on VDD leaked 2.32 uA at ff and 85 C (design notes 64 and 67).
 
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| wrong conversions among six (afterpulses, avalanche at re-arming, 100 us wait, 300 ns pulse) | 0 | 0 | 2 | 0 | extracted | chain |
+| wrong conversions among six (afterpulses, avalanche at re-arming, 100 us wait, 276 ns pulse) | 0 | 0 | 2 | 0 | extracted | chain |
 | INL codes that are not the floor of the frozen ring phase | 0 | 0 | 0 | 0 | extracted | inl |
 | results during the wake timer or after enable drops mid-pulse | 0 | 0 | 0 | 0 | extracted | wake |
 | releases without awake | 0 | 0 | 0 | 0 | extracted | wake |
@@ -75,7 +75,7 @@ The project's own rows:
 | EN width at 3.0 V over 20 mismatch samples at tt, largest (ns) | at most 64 | 58.04 | | | schematic | widths |
 | width span over 20 mismatch samples at tt, smallest (ns) | at least 40 | 43.72 | | | schematic | widths |
 
-The rows that CI ends with as open are in `signoff/pending` with their figures and causes. The largest is a drift of the ring's bias lines while the ring runs, as the switching couples into `iring` and `vbp` (design note 57): the period grows by about 2% over 200 ns of a conversion, which bends the code against the width (inl at ff_hot, and the 300 ns pulse at ss_cold among the chain's conversions). At ss_cold the ring's bias filter is also still settling at the first conversion after a release (function, wake_code_change). The comparator's fold PMOS and the latches' outputs break the device ratings at ff_hot. The stretch row for the converting power at every corner is missed at ff_hot (1.17 mW against 0.9). The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
+The rows that CI ends with as open are in `signoff/pending` with their figures and causes. The largest is a drift of the ring's bias lines while the ring runs, as the switching couples into `iring` and `vbp` (design note 57): the period grows by about 2% over 200 ns of a conversion, which bends the code against the width (inl at ff_hot, and the 276 ns pulse at ss_cold among the chain's conversions). At ss_cold the ring's bias filter is also still settling at the first conversion after a release (function, wake_code_change). The comparator's fold PMOS and the latches' outputs break the device ratings at ff_hot. The stretch row for the converting power at every corner is missed at ff_hot (1.17 mW against 0.9). The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
 
 ## Drawn core
 
