@@ -117,6 +117,38 @@ proc model::run {root args} {
     return $output
 }
 
+# Run the built model once for each argument list, side by side, and return
+# their outputs in order
+proc model::run_parallel {root runs} {
+    set binary [file join $root build model hpw_model]
+    if {![file executable $binary]} {hpw::fail "the model is not built ($binary); run make model"}
+    set pipes {}
+    foreach arguments $runs {lappend pipes [open |[list $binary {*}$arguments 2>@1] r]}
+    set outputs {}
+    set failures {}
+    foreach pipe $pipes {
+        set output [read $pipe]
+        if {[catch {close $pipe} message]} {lappend failures $message}
+        if {[regexp -line {^error:.*$} $output line]} {lappend failures $line}
+        lappend outputs $output
+    }
+    if {[llength $failures]} {hpw::fail "the model failed: [join $failures {; }]"}
+    return $outputs
+}
+
+# Add two lists of hits per code
+proc model::add_hits {first second} {
+    if {[llength $first] != 1024 || [llength $second] != 1024} {
+        hpw::fail "need hits for 1024 codes in both lists, got [llength $first] and [llength $second]"
+    }
+    set sum {}
+    foreach a $first b $second {
+        if {![string is integer -strict $a] || ![string is integer -strict $b]} {hpw::fail "hits must be whole numbers, got '$a' and '$b'"}
+        lappend sum [expr {$a + $b}]
+    }
+    return $sum
+}
+
 # Codes that the model printed for a list run
 proc model::codes {output} {
     set codes [regexp -all -inline -line {code = (\d+)$} $output]

@@ -500,17 +500,35 @@ proc bench::density {} {
     set mean [expr {[tcl::mathop::+ {*}$stages] / 8.0}]
     set step [expr {$mean / 17.37}]
     set to [expr {1030 * $mean}]
-    bench::note "running the model over [expr {round(($to - 1.5) / $step)}] widths"
+    set widths [expr {int(floor(($to - 1.5) / $step)) + 1}]
+
+    # Interleave the ramp over four runs of the model side by side
+    # Each run takes every fourth width, so that all four carry as many ring
+    # periods.
+    set parameters [model::plusargs [dict create stages $stages]]
+    set runs {}
+    set parts 4
+    set end [expr {1.5 + ($widths - 0.5) * $step}]
+    for {set part 0} {$part < $parts} {incr part} {
+        lappend runs [list {*}$parameters +density_step=[format %.9f [expr {$parts * $step}]] \
+            +density_from=[format %.9f [expr {1.5 + $part * $step}]] +density_to=[format %.9f $end]]
+    }
+    bench::note "running the model over $widths widths in $parts parts"
     set started [clock milliseconds]
-    set output [model::run $root {*}[model::plusargs [dict create stages $stages]] \
-        +density_step=[format %.6f $step] +density_from=1.5 +density_to=[format %.3f $to]]
+    set outputs [model::run_parallel $root $runs]
     set seconds [expr {max(0.001, ([clock milliseconds] - $started) / 1000.0)}]
     set handle [open [file join $::bench::dir model_density.txt] w]
-    puts $handle $output
+    puts $handle [join $outputs "\n"]
     close $handle
-    regexp -line {^conversions = (\d+)$} $output -> conversions
-    if {![info exists conversions]} {hpw::fail "the model printed no conversion count"}
-    set result [model::density [model::hits $output]]
+    set conversions 0
+    set hits [lrepeat 1024 0]
+    foreach output $outputs {
+        if {![regexp -line {^conversions = (\d+)$} $output -> count]} {hpw::fail "the model printed no conversion count"}
+        incr conversions $count
+        set hits [model::add_hits $hits [model::hits $output]]
+    }
+    if {$conversions != $widths} {hpw::fail "the model made $conversions conversions of $widths widths"}
+    set result [model::density $hits]
     bench::emit conversions $conversions
     bench::emit conversions_per_s [expr {$conversions / $seconds}]
     bench::emit fewest_hits [dict get $result fewest]

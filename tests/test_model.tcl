@@ -96,6 +96,18 @@ for {set k 0} {$k < 1024} {incr k} {append text "hits $k [expr {$k == 5 ? 3 : 16
 check "hits: read" [lindex [model::hits $text] 5] 3
 check_error "hits: a code missing" {model::hits [string map {"hits 700 16\n" ""} $text]}
 
+# Hits of two parts of a ramp
+set low [lrepeat 1024 0]
+set high [lrepeat 1024 0]
+lset low 10 7
+lset high 10 9
+lset high 500 16
+check "add hits: one code from both parts" [lindex [model::add_hits $low $high] 10] 16
+check "add hits: other order" [lindex [model::add_hits $high $low] 10] 16
+check "add hits: a code from one part" [lindex [model::add_hits $low $high] 500] 16
+check_error "add hits: short list" {model::add_hits [lrange $low 0 1000] $high}
+check_error "add hits: not a count" {model::add_hits [lreplace $low 3 3 x] $high}
+
 # Code density: one code at double width and its neighbour at nothing
 set hits [lrepeat 1024 0]
 for {set k 4} {$k <= 1019} {incr k} {lset hits $k 16}
