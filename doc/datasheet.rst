@@ -111,7 +111,7 @@ biases at test, and read Vex through it at any temperature.
 Timing
 ------
 
-The figures are from the drawn core's extraction in CI's run of commit cec1c9d (the
+The figures are from the drawn core's extraction in CI's run of commit 83931ec (the
 ``core`` and ``wake`` benches), at tt, ss_cold and ff_hot.
 
 ================================  =======  =======  =======  ====  ==========================
@@ -119,8 +119,8 @@ Interval                          tt       ss_cold  ff_hot   Unit  Note
 ================================  =======  =======  =======  ====  ==========================
 enable rising to the first code   635      635      635      ns    24 clk cycles, then 3.0 V
 EN rising to the ring's release   0.99     1.73     0.67     ns
-EN falling to the ring's freeze   1.15     1.89     0.80     ns
-done to the write strobe          4.36     5.12     3.77     ns    tracks the ring's current
+EN falling to the ring's freeze   1.16     1.91     0.80     ns
+done to the write strobe          4.34     5.10     3.75     ns    tracks the ring's current
 write to ready                    20-40    20-40    20-40    ns    two clk rising edges
 ack falling to the next arm       20-40    20-40    20-40    ns    two clk rising edges
 ================================  =======  =======  =======  ====  ==========================
@@ -136,7 +136,7 @@ Every row of the specification is listed with its limit and the values over the 
 corners: tt (1.2 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -20 C, resistors and
 capacitors wcs) and ff_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). Min and Max are taken over
 the corners and, where the row has one, the fixed-seed mismatch run of 20 samples at
-tt, and Typ is tt. All values come from CI's run of commit cec1c9d (``signoff run
+tt, and Typ is tt. All values come from CI's run of commit 83931ec (``signoff run
 signoff/haapulsewidth.toml``). In the Source column, *extracted* is the whole circuit
 with the drawn core's extraction and the bias, quench sink and comparator from their
 transistor netlists, *schematic* is a block's transistor netlist alone, and *model* is
@@ -169,23 +169,23 @@ stand open.
      - ps
      - extracted (chain)
    * - EN width at 1.5 V excess bias
-     - 8.63
+     - 8.66
      - 10.50
-     - 12.31
+     - 12.34
      - at least 8
      - ns
      - extracted (chain), mismatch from schematic (widths)
    * - EN width at 3.0 V excess bias
-     - 52.36
+     - 52.50
      - 56.42
      - 58.24
      - at most 64
      - ns
      - extracted (chain), mismatch from schematic (widths)
    * - EN width span, 3.0 V less 1.5 V
-     - 43.72
+     - 43.84
      - 45.91
-     - 47.71
+     - 47.74
      - at least 40
      - ns
      - extracted (chain), mismatch from schematic (widths)
@@ -197,16 +197,16 @@ stand open.
      - LSB
      - extracted core (dnl)
    * - INL, 4 to 64 ns through the comparator, endpoint fit
-     - 0.47
-     - 0.47
-     - 1.04
+     - 0.55
+     - 0.55
+     - 1.07
      - within 1.0, **not met** at ff_hot
      - LSB
      - extracted (inl)
    * - code-density INL over the full scale, 20 mismatch samples
-     - 0.043
+     - 0.050
      -
-     - 0.087
+     - 0.083
      - within 1.5
      - LSB
      - model (density)
@@ -218,9 +218,9 @@ stand open.
      - LSB
      - model and extracted (agreement)
    * - excess-bias readback error at -20 and 85 C, line fitted at 27 C
-     - 19.0
-     - 27.9
-     - 34.5
+     - 18.4
+     - 31.3
+     - 31.3
      - at most 60
      - mV
      - extracted (readback)
@@ -232,9 +232,9 @@ stand open.
      - ns
      - extracted (wake)
    * - power-down current, both supplies
-     - 0.239
-     - 0.248
-     - 0.670
+     - 0.245
+     - 0.253
+     - 0.676
      - at most 1 at ff_hot
      - uA
      - extracted, routed logic (powerdown)
@@ -248,7 +248,7 @@ stand open.
    * - bias start-up, worst supply ramp
      - 322
      - 322
-     - 344
+     - 347
      - at most 1000
      - ns
      - schematic (startup)
@@ -282,14 +282,14 @@ stand open.
      - RTL in Icarus (reset)
    * - setup slack, slow and fast, 5% derate
      -
-     - 0.182
+     - 0.134
      -
      - at least 0
      - ns
      - routed netlist (flow)
    * - hold slack, slow and fast, 5% derate
      -
-     - 0.126
+     - 0.116
      -
      - at least 0
      - ns
@@ -330,8 +330,8 @@ stand open.
      - V
      - extracted (wake)
 
-The power-down current carries the logic's leakage over its 325 routed cells, the larger
-of two figures: 0.232 uA from the kit's fast and slow Liberty views, which assume the
+The power-down current carries the logic's leakage over its 336 routed cells, the larger
+of two figures: 0.238 uA from the kit's fast and slow Liberty views, which assume the
 logic on VDD, and an operating point of the routed netlist from the kit's SPICE cells
 behind the logic's supply switch, which is off in power-down (0.012 uA at ff_hot).
 The device-rating rows count only excursions that last longer than 100 ps, through
@@ -382,26 +382,26 @@ The design's own rows, from the same run:
      - at most 200 ppm/K
      - extracted core (ring_tc)
    * - done to write strobe
-     - 4.36
-     - 5.12
-     - 3.77
+     - 4.34
+     - 5.10
+     - 3.75
      - at least 3 ns
      - extracted core (core)
    * - comparator edge-delay difference, change from -20 to 85 C
      - 0.069
-     - 0.232
-     - 0.048
+     - 0.230
+     - 0.049
      - at most 0.3 ns
      - schematic (comparator)
    * - comparator edge-delay difference, 4 ns against 64 ns pulses
-     - 0.4
-     - 2.4
+     - 0.9
+     - 2.9
      - 0.3
      - at most 75 ps
      - schematic (comparator)
    * - anode ramp fit residue
      - 1.92
-     - 2.26
+     - 2.25
      - 1.94
      - at most 15 mV
      - schematic (quench)
@@ -433,7 +433,7 @@ Plots
 -----
 
 The plots are drawn by ``make plots`` (``scripts/plots.tcl``) from the run folders of
-CI's run of commit cec1c9d, and the layout by ``make layout-png`` (``layout/plot.py``)
+CI's run of commit 83931ec, and the layout by ``make layout-png`` (``layout/plot.py``)
 from the built GDS. They are generated files, so redraw them rather than editing them.
 
 .. figure:: code_vs_width.png
@@ -446,7 +446,8 @@ from the built GDS. They are generated files, so redraw them rather than editing
 
    Code-density DNL and INL of the model at tt over the full scale, with the stage
    delays of each of the 20 mismatch samples of the extracted core (density). The DNL's
-   steps of about 0.06 LSB are the ramp's 17.4 hits per code.
+   steps of about 0.06 LSB are the ramp's 17.4 hits per code, summed over the model's four
+   runs.
 
 .. figure:: readback.png
 
@@ -468,8 +469,8 @@ These rows are not met and stand in the project's pending list:
   ss_cold, and the code change after a release, 10 LSB at ss_cold. The ring's bias
   filter on ``iring`` (1.4 pF on a 0.48/1 um diode) and then ``vbp`` are still settling
   600 ns after enable at ss_cold, so the first conversion after a release reads low.
-- INL through the comparator, 1.04 LSB at ff_hot, and the 300 ns pulse at ss_cold,
-  7 LSB low. The ring's bias lines drift by about 2% over 200 ns of a conversion, as the
+- INL through the comparator, 1.07 LSB at ff_hot, and the 276 ns pulse at ss_cold,
+  6 LSB low. The ring's bias lines drift by about 2% over 200 ns of a conversion, as the
   switching couples into them. A buffered bias line for the ring is the fix for both,
   and is not built.
 - Device ratings at ff_hot: the comparator's fold PMOS hold 3.511 V across their gates

@@ -517,9 +517,6 @@ proc bench::density {} {
     set started [clock milliseconds]
     set outputs [model::run_parallel $root $runs]
     set seconds [expr {max(0.001, ([clock milliseconds] - $started) / 1000.0)}]
-    set handle [open [file join $::bench::dir model_density.txt] w]
-    puts $handle [join $outputs "\n"]
-    close $handle
     set conversions 0
     set hits [lrepeat 1024 0]
     foreach output $outputs {
@@ -528,6 +525,12 @@ proc bench::density {} {
         set hits [model::add_hits $hits [model::hits $output]]
     }
     if {$conversions != $widths} {hpw::fail "the model made $conversions conversions of $widths widths"}
+
+    # Keep the summed hits in the model's own format, for the datasheet's plot
+    set handle [open [file join $::bench::dir model_density.txt] w]
+    for {set k 0} {$k < 1024} {incr k} {puts $handle "hits $k [lindex $hits $k]"}
+    puts $handle "conversions = $conversions"
+    close $handle
     set result [model::density $hits]
     bench::emit conversions $conversions
     bench::emit conversions_per_s [expr {$conversions / $seconds}]
