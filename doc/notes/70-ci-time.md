@@ -12,4 +12,4 @@ While the temperature sweep of `ring_tc` was rewritten, ngspice read a list of n
 
 ## Runs
 
-`signoff sim` at tt and ss_cold of each changed bench before and after (core, comparator, jitter, startup, ring_tc, readback, inl, chain, agreement, density), on the schematic blocks and the extracted core, then CI's runs on clean clones: 5d1c23a in 35.2 minutes and 250.6 CPU minutes, and 83931ec in 36.9 minutes and 267.4 CPU minutes. The two commits ran the same benches apart from the density samples' model runs.
+`signoff sim` of each changed bench at one corner (core at ff_hot; readback, inl, chain and ring_tc at ss_cold; comparator, jitter, startup, agreement and density at tt), on the schematic blocks and the extracted core, each compared with CI's run of cec1c9d or with the unchanged deck run beside it, then CI's runs on clean clones: 5d1c23a in 35.2 minutes and 250.6 CPU minutes, and 83931ec in 36.9 minutes and 267.4 CPU minutes. The two commits ran the same benches apart from the density samples' model runs.
