@@ -198,7 +198,7 @@ While `enable` is low, writes are blocked, `ready` is cleared, EN is held low an
 
 ## CPU time
 
-CI's run of commit 83931ec on a clean clone took 36.9 minutes of wall time and 267.4 CPU minutes on this machine (8 cores), which is still over the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (1.9 minutes, the flow being the longest), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 31.9 minutes and its three planted faults for 3.2 minutes. The ring hold-gate fault rebuilds the layout and reruns the 20 density samples, and signoff runs them two at a time. The run before it, of 5d1c23a, had the same benches except that each density sample ran the model in one process, and took 35.2 minutes and 250.6 CPU minutes (29.5 minutes of rows and 3.9 of faults). The rows' work is the same in both runs, so the machine itself spreads the wall time by about 2 minutes. The run of cec1c9d, before the benches were tightened, took 43.8 minutes and 297.6 CPU minutes.
+CI's run of commit 83931ec on a clean clone took 36.9 minutes of wall time and 267.4 CPU minutes on this machine (8 cores), which is still over the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (1.9 minutes, the flow being the longest), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 31.9 minutes and its three planted faults for 3.2 minutes. The ring hold-gate fault rebuilds the layout and reruns the 20 density samples, and signoff runs them two at a time. The run before it, of 5d1c23a, had the same benches except that each density sample ran the model in one process, and took 35.2 minutes and 250.6 CPU minutes (29.5 minutes of rows and 3.9 of faults). The rows' work is the same in both runs, so the machine itself spreads the wall time by about 2 minutes. A later run of 216a6b8, whose changes are in the documents and in the file that the density bench writes for the plot, took 35.8 minutes and 260.0 CPU minutes. The run of cec1c9d, before the benches were tightened, took 43.8 minutes and 297.6 CPU minutes.
 
 The rows are bound by CPU. signoff runs eight benches at once, and `readback`, `agreement` and each density sample's model start processes of their own. A whole-circuit deck costs about 1.4 CPU seconds for each nanosecond in which the ring runs and about 8 s for each 100 ns in which only the clock ticks (a readback deck at tt, profiled by stopping the transient every 100 ns), and each one first spends about 50 s on the 600 ns wake. The locked rows' conversions therefore take most of the time: the readback's seven codes at three temperatures and three corners, the chain's 276 ns pulse and the INL's eight pulses. The benches keep their events as close as the circuit allows. Each result is acknowledged 5 ns after `ready` can rise at the slowest corner, block decks with long quiet spans cap the time step at 50 to 200 ps rather than at the print step, and signoff starts the benches in the order of the rows, with the project's corner rows for power first among its own.
 
