@@ -202,7 +202,7 @@ CI's run of commit 83931ec on a clean clone took 36.9 minutes of wall time and 2
 
 The rows are bound by CPU. signoff runs eight benches at once, and `readback`, `agreement` and each density sample's model start processes of their own. A whole-circuit deck costs about 1.4 CPU seconds for each nanosecond in which the ring runs and about 8 s for each 100 ns in which only the clock ticks (a readback deck at tt, profiled by stopping the transient every 100 ns), and each one first spends about 50 s on the 600 ns wake. The locked rows' conversions therefore take most of the time: the readback's seven codes at three temperatures and three corners, the chain's 276 ns pulse and the INL's eight pulses. The benches keep their events as close as the circuit allows. Each result is acknowledged 5 ns after `ready` can rise at the slowest corner, block decks with long quiet spans cap the time step at 50 to 200 ps rather than at the print step, and signoff starts the benches in the order of the rows, with the project's corner rows for power first among its own.
 
-The table gives the wall time of each bench in the run of 83931ec, from the first to the last file of its run folder. Up to fourteen processes shared the eight cores while `readback` ran, so a bench's CPU time is often below its wall time. The whole-circuit benches carry the trim search (about 6 s).
+The table gives the wall time of each bench in the run of 83931ec, from the first to the last file of its run folder. More processes than cores ran while `readback` ran (it and `agreement` start three decks each), so a bench's CPU time is often below its wall time. The whole-circuit benches carry the trim search (about 6 s).
 
 | Bench | tt (min) | ss_cold (min) | ff_hot (min) | Simulated |
 |---|---|---|---|---|
