@@ -11,10 +11,11 @@ vrst rst_s 0 pwl(0 0 50n 0 50.1n {vdd})
 venable enable_s 0 pwl(0 0 50n 0 50.1n {vdd})
 
 * Excess biases of up to three avalanches, and the slots after the first two
-* The bench runs this deck twice, side by side, with the excess biases split
-* between the two runs.
-.param vex1=1.53 vex2=1.91 vex3=2.98 slot1=121.4n slot2=133.1n count=3
-.csparam slot1={slot1} slot2={slot2} count={count}
+* The bench runs this deck three times, side by side: with the excess biases
+* split between two runs, and once with a single avalanche whose switch stays
+* closed for hold1, which keeps EN high near the full scale.
+.param vex1=1.53 vex2=1.91 vex3=2.98 slot1=121.4n slot2=133.1n count=3 hold1=0.45n tail=110n
+.csparam slot1={slot1} slot2={slot2} count={count} tail={tail}
 
 * Excess bias steps, 60 ns ahead of the next avalanche
 vvex vex_s 0 pwl(0 {vex1} {540.3n+slot1} {vex1} {541.3n+slot1} {vex2}
@@ -24,7 +25,7 @@ vvex vex_s 0 pwl(0 {vex1} {540.3n+slot1} {vex1} {541.3n+slot1} {vex2}
 * The host acknowledges as soon as ready rises, so the logic re-arms two clock
 * cycles after ready. The third avalanche closes the switch only where count is 3.
 vtrig trig 0 pwl(0 0
-+ 600.3n 0 600.35n 1 600.8n 1 600.85n 0
++ 600.3n 0 600.35n 1 {600.35n+hold1} 1 {600.4n+hold1} 0
 + {600.3n+slot1} 0 {600.35n+slot1} 1 {600.8n+slot1} 1 {600.85n+slot1} 0
 + {600.3n+slot1+slot2} 0 {600.35n+slot1+slot2} {count-2} {600.8n+slot1+slot2} {count-2}
 + {600.85n+slot1+slot2} 0)
@@ -35,8 +36,8 @@ set num_threads=1
 * Keep the analog time-step control that XSPICE parts would otherwise tighten
 set xtrtol=7
 save v(en) v(ready) v(vdd) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-* Run 110 ns past the last avalanche
-let stop = 710.3e-9 + slot1 + (count - 2) * slot2
+* Run for tail past the last avalanche
+let stop = 600.3e-9 + tail + (count gt 1) * slot1 + (count gt 2) * slot2
 tran 100p $&stop 0 10n
 let half = vecmax(v(vdd)) / 2
 let codev = (v(c9) gt half)*512 + (v(c8) gt half)*256 + (v(c7) gt half)*128 + (v(c6) gt half)*64

@@ -126,7 +126,9 @@ endmodule
 // Gated ring, latches and conversion flags
 // theta is the ring's phase in stage delays: ph k is high while theta - k lies
 // in (0, 4) modulo 8, and stage[k] takes theta from k to k + 1. The held ring
-// sits at theta = 4.
+// sits at theta = 4. All eight delays scale with the time since EN rose, by a
+// table of relative periods (+period_at=NS,... and +period_scale=...), linear
+// between its points and flat beyond its ends.
 module hpw_core_model (
     input  logic       en,
     input  logic       arm,
@@ -146,10 +148,13 @@ module hpw_core_model (
     real clock_lag = 1.28;      // clock edge after its phase's crossing, in stages
     real threshold = 0.3;       // Schmitt decision after the crossing, in stages
     real offset [8];            // latch offsets, in stages
+    real period_at [$];         // ns after EN rose
+    real period_scale [$];      // period there, over the mean of stage[]
 
     real     theta = 4.0;
     int      index = 4;
     realtime edge_time = 0;
+    realtime en_rose = 0;
     logic    frozen = 1'b0;
     logic    running = 1'b0;
     logic    strobed = 1'b0;
@@ -176,9 +181,66 @@ module hpw_core_model (
         void'($value$plusargs("latch_delay=%f", latch_delay));
         void'($value$plusargs("clock_lag=%f", clock_lag));
         void'($value$plusargs("clock_threshold=%f", threshold));
+        read_table();
         q = 8'h1e;
         hold();
     end
+
+    // Read the period table
+    task automatic read_table();
+        string text;
+        if ($value$plusargs("period_at=%s", text)) read_list(text, period_at);
+        if ($value$plusargs("period_scale=%s", text)) read_list(text, period_scale);
+        if (period_at.size() != period_scale.size()) begin
+            $display("error: +period_at has %0d points and +period_scale %0d",
+                     period_at.size(), period_scale.size());
+            $finish(1);
+        end
+        for (int i = 1; i < period_at.size(); i++)
+            if (period_at[i] <= period_at[i - 1]) begin
+                $display("error: +period_at must rise, point %0d does not", i);
+                $finish(1);
+            end
+        foreach (period_scale[i])
+            if (period_scale[i] <= 0.0) begin
+                $display("error: +period_scale point %0d is not positive", i);
+                $finish(1);
+            end
+    endtask
+
+    function automatic void read_list(string text, ref real values [$]);
+        int first;
+        real value;
+        first = 0;
+        for (int i = 0; i <= text.len(); i++)
+            if (i == text.len() || text[i] == ",") begin
+                if ($sscanf(text.substr(first, i - 1), "%f", value) != 1) begin
+                    $display("error: '%s' is not a list of numbers", text);
+                    $finish(1);
+                end
+                values.push_back(value);
+                first = i + 1;
+            end
+    endfunction
+
+    // Relative period at a time after EN rose
+    function automatic real scale(realtime since);
+        int last;
+        last = period_at.size() - 1;
+        if (last < 0) return 1.0;
+        if (since <= period_at[0]) return period_scale[0];
+        if (since >= period_at[last]) return period_scale[last];
+        for (int i = 1; i <= last; i++)
+            if (since < period_at[i])
+                return period_scale[i - 1] + (period_scale[i] - period_scale[i - 1])
+                       * (since - period_at[i - 1]) / (period_at[i] - period_at[i - 1]);
+        return period_scale[last];
+    endfunction
+
+    // Delay of stage k for a step that starts at a time
+    function automatic real delay(int k, realtime at);
+        return stage[k % 8] * scale(at - en_rose);
+    endfunction
 
     function automatic logic phase_high(int k, real at);
         real x;
@@ -194,11 +256,11 @@ module hpw_core_model (
         realtime t;
         k = index;
         t = edge_time;
-        while (t + stage[k % 8] <= now) begin
-            t += stage[k % 8];
+        while (t + delay(k, t) <= now) begin
+            t += delay(k, t);
             k++;
         end
-        return k + (now - t) / stage[k % 8];
+        return k + (now - t) / delay(k, t);
     endfunction
 
     // Hold the ring and clear the flags while arm is low
@@ -223,6 +285,7 @@ module hpw_core_model (
     // Release the ring on en rising while armed
     always @(posedge en) if (arm && !busy) begin
         busy = 1'b1;
+        en_rose = $realtime;
         released <= #(start) conversion;
     end
 
@@ -241,17 +304,18 @@ module hpw_core_model (
         wait (running);
         while (running) begin
             next_index = (index + 2) % 8;
-            next_edge = edge_time + stage[index] + stage[(index + 1) % 8];
+            next_edge = edge_time + delay(index, edge_time);
+            next_edge = next_edge + delay(index + 1, next_edge);
             decide = clock_lag < threshold ? clock_lag : threshold;
-            #(next_edge + decide * stage[next_index] - $realtime);
+            #(next_edge + decide * delay(next_index, next_edge) - $realtime);
             if (running) begin
                 index = next_index;
                 edge_time = next_edge;
                 case (index)
-                    0: ck0 <= #((clock_lag - decide) * stage[0]) 1'b1;
-                    2: ck2 <= #((clock_lag - decide) * stage[2]) 1'b1;
-                    4: ck0 <= #((clock_lag - decide) * stage[4]) 1'b0;
-                    6: ck2 <= #((clock_lag - decide) * stage[6]) 1'b0;
+                    0: ck0 <= #((clock_lag - decide) * delay(0, next_edge)) 1'b1;
+                    2: ck2 <= #((clock_lag - decide) * delay(2, next_edge)) 1'b1;
+                    4: ck0 <= #((clock_lag - decide) * delay(4, next_edge)) 1'b0;
+                    6: ck2 <= #((clock_lag - decide) * delay(6, next_edge)) 1'b0;
                 endcase
             end
         end

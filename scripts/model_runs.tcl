@@ -28,6 +28,41 @@ proc model::stage_delays {crossings} {
     return $stages
 }
 
+# Relative ring period against the time since EN rose, one point a period
+#   crossings: times in s of crossings 1..N from the held phase 4
+#   en_rise: time in s at which EN rose; stages: the model's stage delays in ns
+# Each period runs over eight intervals from crossing 4 on, the first that
+# model::stage_delays keeps, and its point lies at its middle in ns after EN
+# rose. The scale is that period over eight of the mean stage delay.
+proc model::period_table {crossings en_rise stages} {
+    hpw::numbers "crossings" $crossings 12
+    hpw::numbers "EN rise" [list $en_rise]
+    hpw::numbers "stage delays" $stages 8
+    if {[llength $stages] != 8} {hpw::fail "need 8 stage delays, got [llength $stages]"}
+    set period [expr {[tcl::mathop::+ {*}$stages]}]
+    if {$period <= 0} {hpw::fail "the stage delays must add up to more than zero"}
+    set at {}
+    set scale {}
+    for {set n 3} {$n + 8 < [llength $crossings]} {incr n 8} {
+        set start [lindex $crossings $n]
+        set end [lindex $crossings $n+8]
+        if {$end <= $start} {hpw::fail "crossings [expr {$n + 1}] and [expr {$n + 9}] are not in order"}
+        lappend at [expr {(($start + $end) / 2.0 - $en_rise) * 1e9}]
+        lappend scale [expr {($end - $start) * 1e9 / $period}]
+    }
+    return [list $at $scale]
+}
+
+# Plus-arguments for a period table
+proc model::table_plusargs {table} {
+    lassign $table at scale
+    if {[llength $at] == 0 || [llength $at] != [llength $scale]} {
+        hpw::fail "a period table needs as many times as scales, and at least one"
+    }
+    return [list +period_at=[join [lmap value $at {format %.4f $value}] ,] \
+        +period_scale=[join [lmap value $scale {format %.6f $value}] ,]]
+}
+
 # Time in s at which the ring reaches a phase, walking the stage delays from a
 # crossing into phase 4 + n
 proc model::time_at_phase {crossing n stages elapsed} {

@@ -483,14 +483,25 @@ proc bench::outputs_low {netlist figures what} {
     }
 }
 
-# Density: code-density INL of the model with this sample's stage delays
-proc bench::density {} {
+# Density: code-density INL of the model with this sample's stage delays,
+# taken against the time since release over the full scale
+proc bench::density {trim_code} {
     variable root
-    set figures [bench::run_deck model_core "ring stage delays" [bench::body benches/model_core.sp ""]]
+    set figures [bench::run_deck model_long "ring over the full scale" [bench::body benches/model_long.sp $trim_code]]
+    set en_rise [hpw::figure $figures en_rise]
     set crossings {}
-    for {set n 1} {$n <= 12} {incr n} {lappend crossings [hpw::figure $figures crossing_$n]}
+    for {set n 1} {[dict exists $figures crossing_$n]} {incr n} {
+        lappend crossings [expr {$en_rise + [hpw::figure $figures crossing_$n]}]
+    }
     set stages [model::stage_delays $crossings]
+    set table [model::period_table $crossings $en_rise $stages]
     for {set k 0} {$k < 8} {incr k} {bench::emit stage${k}_ps [expr {[lindex $stages $k] * 1e3}]}
+    lassign $table at scale
+    bench::emit crossings [llength $crossings]
+    bench::emit table_end_ns [lindex $at end]
+    bench::emit period_first_scale [lindex $scale 0]
+    bench::emit period_last_scale [lindex $scale end]
+    bench::emit period_drift_pct [expr {([tcl::mathfunc::max {*}$scale] - [tcl::mathfunc::min {*}$scale]) * 100}]
 
     # Ramp the EN width from 1.5 ns past full scale, 17.37 steps an LSB
     # The quench and comparator keep the model's typical parameters: the ramp
@@ -501,11 +512,14 @@ proc bench::density {} {
     set step [expr {$mean / 17.37}]
     set to [expr {1030 * $mean}]
     set widths [expr {int(floor(($to - 1.5) / $step)) + 1}]
+    if {[lindex $at end] < $to - 5} {
+        hpw::fail "the ring was timed to [format %.1f [lindex $at end]] ns after EN rose, short of the ramp's end at [format %.1f $to] ns"
+    }
 
     # Interleave the ramp over four runs of the model side by side
     # Each run takes every fourth width, so that all four carry as many ring
     # periods.
-    set parameters [model::plusargs [dict create stages $stages]]
+    set parameters [concat [model::plusargs [dict create stages $stages]] [model::table_plusargs $table]]
     set runs {}
     set parts 4
     set end [expr {1.5 + ($widths - 0.5) * $step}]
@@ -547,31 +561,39 @@ proc bench::agreement {trim_code} {
     bench::compile_logic
 
     # Split the excess biases over two whole-circuit decks, each slot the EN
-    # width at tt plus 110 ns
+    # width at tt plus 110 ns, and hold one avalanche at 2.0 V for 215 ns in a
+    # third, which keeps EN high for about 240 ns, near the full scale
     set runs {
-        agreement_a {1.53 1.91 2.98} {121.4 133.1}
-        agreement_b {2.29 2.66} {144.6 156.0}
+        agreement_a {1.53 1.91 2.98} {121.4 133.1} {0.45 110}
+        agreement_b {2.29 2.66} {144.6 156.0} {0.45 110}
+        agreement_c {2.0} {400 10} {215 300}
     }
-    set decks [list [list model_macro "model parameters" [bench::body benches/model_macro.sp $trim_code]]]
-    foreach {name levels slots} $runs {
+    set decks [list [list model_macro "model parameters" [bench::body benches/model_macro.sp $trim_code]] \
+        [list model_long "ring over the full scale" [bench::body benches/model_long.sp $trim_code]]]
+    foreach {name levels slots times} $runs {
         set padded [concat $levels [lrepeat [expr {3 - [llength $levels]}] [lindex $levels end]]]
         lassign $padded vex1 vex2 vex3
         lassign $slots slot1 slot2
-        set params ".param vex1=$vex1 vex2=$vex2 vex3=$vex3 slot1=${slot1}n slot2=${slot2}n count=[llength $levels]"
+        lassign $times hold tail
+        set params ".param vex1=$vex1 vex2=$vex2 vex3=$vex3 slot1=${slot1}n slot2=${slot2}n count=[llength $levels]\
+            hold1=${hold}n tail=${tail}n"
         lappend decks [list $name "whole-circuit agreement" \
             [bench::body benches/agreement.sp $trim_code [list {^\s*\.param\s+vex1\s*=} $params]]]
     }
     set results [bench::run_decks $decks]
-    set blocks [lindex $results 0]
+    lassign $results blocks ring
 
-    # Gather the circuit's codes and widths by excess bias
+    # Gather the circuit's codes and widths by excess bias, and the held pulse's
     set circuit [dict create]
-    foreach {name levels slots} $runs figures [lrange $results 1 end] {
+    foreach {name levels slots times} [lrange $runs 0 7] figures [lrange $results 2 3] {
         foreach level $levels k {1 2 3} {
             if {$level eq ""} break
             dict set circuit $level [list [hpw::figure $figures code_$k] [hpw::figure $figures en_width_$k]]
         }
     }
+    set figures [lindex $results 4]
+    set full_code [expr {round([hpw::figure $figures code_1])}]
+    set full_width [expr {[hpw::figure $figures en_width_1] * 1e9}]
 
     # Take the parameters from the block runs
     set parameters [model::ring_timing $blocks]
@@ -593,6 +615,18 @@ proc bench::agreement {trim_code} {
     dict set parameters comparator_fall_long [expr {[hpw::figure $blocks fall_long] * 1e9}]
     dict set parameters comparator_width_short [expr {[hpw::figure $blocks above_short] * 1e9}]
     dict set parameters comparator_width_long [expr {[hpw::figure $blocks above_long] * 1e9}]
+
+    # Time the stages against the time since release over the full scale
+    set en_rise [hpw::figure $ring en_rise]
+    set crossings {}
+    for {set n 1} {[dict exists $ring crossing_$n]} {incr n} {
+        lappend crossings [expr {$en_rise + [hpw::figure $ring crossing_$n]}]
+    }
+    dict set parameters stages [model::stage_delays $crossings]
+    set table [model::period_table $crossings $en_rise [dict get $parameters stages]]
+    lassign $table at scale
+    bench::emit period_first_scale [lindex $scale 0]
+    bench::emit period_last_scale [lindex $scale end]
     dict for {name value} $parameters {
         if {$name eq "stages"} {
             for {set k 0} {$k < 8} {incr k} {bench::emit stage${k}_ps [expr {[lindex $value $k] * 1e3}]}
@@ -601,9 +635,10 @@ proc bench::agreement {trim_code} {
         }
     }
 
-    # Run the model at the same excess biases
+    # Run the model at the same excess biases and at the held pulse's EN width
     set vex {1.53 1.91 2.29 2.66 2.98}
-    set output [model::run $root {*}[model::plusargs $parameters] +vex=[join $vex ,]]
+    set arguments [concat [model::plusargs $parameters] [model::table_plusargs $table]]
+    set output [model::run $root {*}$arguments +vex=[join $vex ,]]
     set model_codes [model::codes $output]
     if {[llength $model_codes] != [llength $vex]} {hpw::fail "the model gave [llength $model_codes] codes for [llength $vex] excess biases"}
     set worst 0
@@ -616,6 +651,12 @@ proc bench::agreement {trim_code} {
         bench::emit en_width_[string map {. v} $v]_ns [expr {$width * 1e9}]
         set worst [expr {max($worst, abs($model_code - $code))}]
     }
+    set output [model::run $root {*}$arguments +width=[format %.4f $full_width]]
+    set model_code [lindex [model::codes $output] 0]
+    bench::emit code_full $full_code
+    bench::emit model_code_full $model_code
+    bench::emit en_width_full_ns $full_width
+    set worst [expr {max($worst, abs($model_code - $full_code))}]
     bench::emit code_diff_lsb $worst
 }
 
@@ -649,15 +690,10 @@ proc bench::main {argv} {
     }
     bench::setup
 
-    # The core alone needs no trim search
-    if {$name eq "density"} {
-        bench::density
-    } else {
-        set trim_code [bench::trim]
-        switch -- $name {
-            startup {bench::passthrough benches/startup.sp $trim_code {settle_ns iref_ua}}
-            default {bench::$name $trim_code}
-        }
+    set trim_code [bench::trim]
+    switch -- $name {
+        startup {bench::passthrough benches/startup.sp $trim_code {settle_ns iref_ua}}
+        default {bench::$name $trim_code}
     }
     variable retries
     bench::emit decks_rerun $retries

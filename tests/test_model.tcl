@@ -30,6 +30,49 @@ check_error "stage delays: too few crossings" {model::stage_delays [crossings_fo
 check_error "stage delays: crossings out of order" {model::stage_delays {1 2 3 4 5 4.5 6 7 8 9 10 11}}
 check_error "stage delays: garbled crossing" {model::stage_delays {1 2 3 4 5 x 6 7 8 9 10 11}}
 
+# Period table: a ring whose period grows by 1% every period
+proc slowing_crossings {count} {
+    set list {}
+    set t 2e-9
+    for {set n 0} {$n < $count} {incr n} {
+        set stage 0.25e-9
+        if {$n >= 4} {set stage [expr {0.25e-9 * (1 + 0.01 * (($n - 4) / 8))}]}
+        set t [expr {$t + $stage}]
+        lappend list $t
+    }
+    return $list
+}
+set flat {0.25 0.25 0.25 0.25 0.25 0.25 0.25 0.25}
+lassign [model::period_table [slowing_crossings 36] 1e-9 $flat] at scale
+check "period table: one point a whole period" [llength $at] 4
+check "period table: first period at one" [lindex $scale 0] 1.0 1e-9
+check "period table: third period 2% slower" [lindex $scale 2] 1.02 1e-9
+check "period table: middle of the first period after EN rose" [lindex $at 0] 3.0 1e-6
+lassign [model::period_table [slowing_crossings 36] 1e-9 [lmap x $flat {expr {$x * 2}}]] - scale
+check "period table: scale against the stage delays given" [lindex $scale 0] 0.5 1e-9
+lassign [model::period_table [lreverse [lmap t [slowing_crossings 36] {expr {-$t}}]] -40e-9 $flat] - falling
+check "period table: a ring that speeds up" [expr {[lindex $falling end] < [lindex $falling 0]}] 1
+check_error "period table: crossings out of order" {
+    model::period_table [lreplace [slowing_crossings 36] 11 11 0] 1e-9 $flat
+}
+check_error "period table: garbled crossing" {model::period_table [lreplace [slowing_crossings 36] 5 5 x] 1e-9 $flat}
+check_error "period table: too few crossings" {model::period_table [slowing_crossings 10] 1e-9 $flat}
+check_error "period table: seven stage delays" {model::period_table [slowing_crossings 36] 1e-9 [lrange $flat 0 6]}
+check "period table: plus-arguments" [model::table_plusargs {{1.5 3.25} {1.0 1.02}}] \
+    {+period_at=1.5000,3.2500 +period_scale=1.000000,1.020000}
+check_error "period table: plus-arguments of unequal lists" {model::table_plusargs {{1.5 3.25} {1.0}}}
+check_error "period table: empty plus-arguments" {model::table_plusargs {{} {}}}
+
+# Model with a period table: 2% slower from 100 ns on
+set root [file normalize [file join [file dirname [info script]] ..]]
+set plain [lindex [model::codes [model::run $root +width=200.1]] 0]
+set slower [lindex [model::codes [model::run $root +width=200.1 +period_at=99,101 +period_scale=1.0,1.02]] 0]
+check "model table: codes before the step agree" \
+    [model::codes [model::run $root +width=60.1 +period_at=99,101 +period_scale=1.0,1.02]] [model::codes [model::run $root +width=60.1]]
+check "model table: 2% slower over the last 100 ns" [expr {$plain - $slower}] [expr {round(0.02 / 1.02 * 100 / 0.2465 * 1)}] 1
+check_error "model table: unequal lists" {model::run $root +width=60.1 +period_at=1,2 +period_scale=1.0}
+check_error "model table: garbled scale" {model::run $root +width=60.1 +period_at=1,2 +period_scale=1.0,x}
+
 # Ring timing: a ring of 0.25 ns stages frozen at a known phase
 proc ring_figures {stages freeze_phase} {
     set crossings [crossings_for $stages 16]
