@@ -24,6 +24,8 @@ set sizes [dict create \
     topbias     {1.0 1.0 4} \
     topstack    {1.0 1.0 4} \
     diodeP      {1.25 1.0 4} \
+    lineN       {2.0 0.13 2} \
+    lineP       {2.0 0.13 2} \
     filter      {26.0 26.0} \
     tail        {1.0 0.13 2} \
     input       {0.3 0.35 4} \
@@ -1558,24 +1560,38 @@ vwire m4 $xt $yLogic3 $yWrcap
 stack $xt $yLogic3 1 4
 
 # draw the bias row
-# It shares its rails with the freeze row, and the iring filter lies over it.
+# It shares its rails with the freeze row, and the vbn filter lies over it.
 progress "bias and filters"
 leftrow bias $yF
 pair [devicesize diode] {} {iring vss} {} iring {}
 pair [devicesize topstack] {} {vss stack vss stack vss} {} iring {}
-pair [devicesize topbias] {} {vbp stack vbp stack vbp} {} iring {}
-pair {} [devicesize diodeP] {} {vdd vbp vdd vbp vdd} {} vbp
+pair [devicesize topbias] {} {vbpd stack vbpd stack vbpd} {} iring {}
+pair {} [devicesize diodeP] {} {vdd vbpd vdd vbpd vdd} {} vbpd
+
+# join the lines to their diodes while held
+pair [devicesize lineN] [devicesize lineP] {vbpd vbp vbpd} {vbpd vbp vbpd} holdn busy
+pair [devicesize lineN] [devicesize lineP] {iring vbn iring} {iring vbn iring} holdn busy
+
+# route the row
 set xVbnLink [expr {$leftWidth - 3.7}]
 set xVbp [expr {$leftWidth - 2.9}]
 set xLand [expr {$leftWidth - 1.5}]
-set bias [routerow bias [list iring 0.5 iring $xIring iring $xVbnLink iring $xLand vbp $xVbp]]
+set exits [list iring 0.5 iring $xIring vbn $xVbnLink vbn $xLand vbp $xVbp \
+    holdn $xHoldnFeed busy $xBusyFeed]
+set bias [routerow bias $exits]
 vwire m4 $xIring [dict get $logic3 iring] [dict get $bias iring]
 via via3 $xIring [dict get $bias iring] h v
-exitwire $bias iring $xVbnLink $yVbn
+exitwire $bias vbn $xVbnLink $yVbn
 via via3 $xVbnLink $yVbn h v
 exitwire $bias vbp $xVbp $yVbp
 via via3 $xVbp $yVbp h v
 portlabel iring m3 0.5 [dict get $bias iring]
+
+# carry holdn and busy on up from the hold lines
+foreach {net xfeed} [list holdn $xHoldnFeed busy $xBusyFeed] {
+    vwire m4 $xfeed [tcl::mathfunc::max {*}[dict get $holdLines $net]] [dict get $bias $net]
+    via via3 $xfeed [dict get $bias $net] h v
+}
 
 # place the filters
 lassign [devicesize filter] fw fl
@@ -1584,9 +1600,9 @@ set xFilter [expr {$leftWidth - 29.5 + $plate}]
 set yFilterN [expr {$yF + $rowHeight/2.0}]
 set yFilterP [expr {$yFilterN - $fl - 2.6}]
 
-# tie the iring filter
+# tie the vbn filter
 capacitor $fw $fl $xFilter $yFilterN
-set y [dict get $bias iring]
+set y [dict get $bias vbn]
 topplate $xFilter $yFilterN $xLand [expr {$y + 0.6}]
 via via3 $xLand $y h v
 rect m5 0.3 [expr {$yFilterN - 0.5}] [expr {$xFilter - $plate + 0.1}] [expr {$yFilterN + 0.5}]

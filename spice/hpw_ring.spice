@@ -66,27 +66,39 @@ xdummy node vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 * The branch NMOS is a stacked pair because a single long NMOS leaks about 20 nA
 * at ff_hot with iring at zero. The pair copies about 21 uA into the PMOS diode.
 xdiode iring iring vss vss sg13_lv_nmos w=0.48u l=1u m=1
-xtopbias vbp iring stack vss sg13_lv_nmos w=1u l=1u m=4
+xtopbias vbpd iring stack vss sg13_lv_nmos w=1u l=1u m=4
 xtopstack stack iring vss vss sg13_lv_nmos w=1u l=1u m=4
-xdiodep vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=1u m=2
+xdiodep vbpd vbpd vdd vdd sg13_lv_pmos w=2.5u l=1u m=2
+
+* hold the bias lines through a conversion
+* A running source or sink holds less channel charge than a held one, so the
+* release moves vbn up and vbp down by 10 to 20 mV, and the diodes alone took
+* about 60 ns to pull them back, which bent the code against the width. These
+* gates join each line to its diode only while the ring is held, and open as
+* busy rises, so the lines keep the shift on their filters and the period
+* stays flat through the conversion. Each 4 um pair passes the n line, 0.52 V
+* under VDD at ss_cold, with about 10 kohm.
+xlinenn iring holdn vbn vss sg13_lv_nmos w=4u l=0.13u
+xlinenp iring holdp vbn vdd sg13_lv_pmos w=4u l=0.13u
+xlinepn vbpd holdn vbp vss sg13_lv_nmos w=4u l=0.13u
+xlinepp vbpd holdp vbp vdd sg13_lv_pmos w=4u l=0.13u
 
 * bias line filters
-* The sinks and sources rectify their gate ripple, which pulled the period 4 %
-* within 50 ns of release. Large filters make that drift slow against a conversion.
-xfiltern iring vss cap_cmim w=26u l=26u
+* They set the size of the shift at release and average the stages' ripple.
+xfiltern vbn vss cap_cmim w=26u l=26u
 xfilterp vdd vbp cap_cmim w=26u l=26u
 
 * stages S1 to S4, outputs P and N, twisted from S4 back to S1
 * Each phase node's fixed load is its drawn wiring, about 27 fF, which dilutes the
 * latch kickback and makes the delay follow the switch threshold less.
-xs1p ph3 ph0 ph4 iring vbp run runb runc vdd vss hpw_ring_half
-xs1n ph7 ph4 ph0 iring vbp run runb runc vdd vss hpw_ring_half
-xs2p ph0 ph5 ph1 iring vbp run runb runc vdd vss hpw_ring_half
-xs2n ph4 ph1 ph5 iring vbp run runb runc vdd vss hpw_ring_half
-xs3p ph5 ph2 ph6 iring vbp run runb runc vdd vss hpw_ring_half
-xs3n ph1 ph6 ph2 iring vbp run runb runc vdd vss hpw_ring_half
-xs4p ph2 ph7 ph3 iring vbp run runb runc vdd vss hpw_ring_half
-xs4n ph6 ph3 ph7 iring vbp run runb runc vdd vss hpw_ring_half
+xs1p ph3 ph0 ph4 vbn vbp run runb runc vdd vss hpw_ring_half
+xs1n ph7 ph4 ph0 vbn vbp run runb runc vdd vss hpw_ring_half
+xs2p ph0 ph5 ph1 vbn vbp run runb runc vdd vss hpw_ring_half
+xs2n ph4 ph1 ph5 vbn vbp run runb runc vdd vss hpw_ring_half
+xs3p ph5 ph2 ph6 vbn vbp run runb runc vdd vss hpw_ring_half
+xs3n ph1 ph6 ph2 vbn vbp run runb runc vdd vss hpw_ring_half
+xs4p ph2 ph7 ph3 vbn vbp run runb runc vdd vss hpw_ring_half
+xs4n ph6 ph3 ph7 vbn vbp run runb runc vdd vss hpw_ring_half
 
 * hold state, ph1 to ph4 high
 xhold0 ph0 holdn vdd vss hpw_ring_holdlow
