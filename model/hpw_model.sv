@@ -150,6 +150,7 @@ module hpw_core_model (
     real offset [8];            // latch offsets, in stages
     real period_at [$];         // ns after EN rose
     real period_scale [$];      // period there, over the mean of stage[]
+    real parsed [$];
 
     real     theta = 4.0;
     int      index = 4;
@@ -189,8 +190,14 @@ module hpw_core_model (
     // Read the period table
     task automatic read_table();
         string text;
-        if ($value$plusargs("period_at=%s", text)) read_list(text, period_at);
-        if ($value$plusargs("period_scale=%s", text)) read_list(text, period_scale);
+        if ($value$plusargs("period_at=%s", text)) begin
+            read_list(text);
+            period_at = parsed;
+        end
+        if ($value$plusargs("period_scale=%s", text)) begin
+            read_list(text);
+            period_scale = parsed;
+        end
         if (period_at.size() != period_scale.size()) begin
             $display("error: +period_at has %0d points and +period_scale %0d",
                      period_at.size(), period_scale.size());
@@ -208,9 +215,11 @@ module hpw_core_model (
             end
     endtask
 
-    function automatic void read_list(string text, ref real values [$]);
+    // Read a comma-separated list of numbers into parsed
+    task automatic read_list(string text);
         int first;
         real value;
+        parsed.delete();
         first = 0;
         for (int i = 0; i <= text.len(); i++)
             if (i == text.len() || text[i] == ",") begin
@@ -218,10 +227,10 @@ module hpw_core_model (
                     $display("error: '%s' is not a list of numbers", text);
                     $finish(1);
                 end
-                values.push_back(value);
+                parsed.push_back(value);
                 first = i + 1;
             end
-    endfunction
+    endtask
 
     // Relative period at a time after EN rose
     function automatic real scale(realtime since);
