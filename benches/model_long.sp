@@ -21,12 +21,12 @@ cck2 ck2 0 5f
 cbusy busy 0 2f
 cwr wr 0 2f
 
-* Hold the anode at 2.0 V through 1 kohm for 268 ns
+* Hold the anode at 2.0 V through 1 kohm for 280 ns
 * EN then stays high past 1030 stage delays, the end of the code-density ramp,
-* at every stage delay up to 258 ps. The release comes as late after enable as
+* at every stage delay up to 265 ps. The release comes as late after enable as
 * a whole-circuit conversion does, once the bias and its lines have settled.
 cwire anode 0 30f
-vanode anode_s 0 pwl(0 0 650n 0 650.3n 2.0 918.3n 2.0 918.6n 0)
+vanode anode_s 0 pwl(0 0 650n 0 650.3n 2.0 930.3n 2.0 930.6n 0)
 ranode anode_s anode 1k
 varm arm_s 0 pwl(0 0 600n 0 600.1n {vdd})
 rarm arm_s arm 1k
@@ -48,7 +48,7 @@ save v(en) v(vdd)
 + v(xm.xcore.ph0) v(xm.xcore.ph1) v(xm.xcore.ph2) v(xm.xcore.ph3)
 + v(xm.xcore.ph4) v(xm.xcore.ph5) v(xm.xcore.ph6) v(xm.xcore.ph7)
 * Cap the step at 2 ns for the wait before the release
-tran 100p 925n 0 2n
+tran 100p 937n 0 2n
 let half = vecmax(v(vdd)) / 2
 
 * time the EN pulse
@@ -57,14 +57,14 @@ meas tran en_fall when v(en)=$&half fall=1 td=$&en_rise
 echo "en_rise = $&en_rise"
 echo "en_fall = $&en_fall"
 
-* time as many crossings as EN covers, with 5% to spare for a slowing ring
+* time as many crossings as EN covers, with 3% to spare for a slowing ring
 let d0 = v(xm.xcore.ph0) - v(xm.xcore.ph4)
 let d1 = v(xm.xcore.ph1) - v(xm.xcore.ph5)
 let d2 = v(xm.xcore.ph2) - v(xm.xcore.ph6)
 let d3 = v(xm.xcore.ph3) - v(xm.xcore.ph7)
 meas tran first when d1=0 rise=1 td=$&en_rise
 meas tran third when d1=0 rise=3 td=$&en_rise
-let count = floor((en_fall - en_rise) / ((third - first) / 16 * 1.05))
+let count = floor((en_fall - en_rise) / ((third - first) / 16 * 1.03))
 echo "measuring $&count crossings"
 .endc
 

@@ -37,23 +37,6 @@ module hpw_model_run;
         return dut.quench.vex_for_time(dut.comparator.vref, above, hold);
     endfunction
 
-    // Read a comma-separated list of numbers
-    function automatic void read_list(string text);
-        int first;
-        real value;
-        first = 0;
-        for (int i = 0; i <= text.len(); i++) begin
-            if (i == text.len() || text[i] == ",") begin
-                if ($sscanf(text.substr(first, i - 1), "%f", value) != 1) begin
-                    $display("error: '%s' is not a list of numbers", text);
-                    $finish(1);
-                end
-                values.push_back(value);
-                first = i + 1;
-            end
-        end
-    endfunction
-
     // Convert one avalanche at an excess bias
     task automatic convert(real bias, output int result);
         wait (arm);
@@ -86,13 +69,15 @@ module hpw_model_run;
         enable = 1'b1;
 
         if ($value$plusargs("vex=%s", list)) begin
-            read_list(list);
+            dut.core.read_list(list);
+            values = dut.core.parsed;
             foreach (values[i]) begin
                 convert(values[i], result);
                 $display("vex = %.4f V  width = %.4f ns  code = %0d", values[i], en_width, result);
             end
         end else if ($value$plusargs("width=%s", list)) begin
-            read_list(list);
+            dut.core.read_list(list);
+            values = dut.core.parsed;
             foreach (values[i]) begin
                 convert(vex_for_width(values[i]), result);
                 $display("width = %.4f ns  vex = %.4f V  code = %0d", en_width, vex, result);

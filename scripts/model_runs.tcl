@@ -28,6 +28,16 @@ proc model::stage_delays {crossings} {
     return $stages
 }
 
+# Crossing times in s from a deck's figures, which give them after en_rise
+proc model::crossings {figures} {
+    set en_rise [hpw::figure $figures en_rise]
+    set crossings {}
+    for {set n 1} {[dict exists $figures crossing_$n]} {incr n} {
+        lappend crossings [expr {$en_rise + [hpw::figure $figures crossing_$n]}]
+    }
+    return $crossings
+}
+
 # Relative ring period against the time since EN rose, one point a period
 #   crossings: times in s of crossings 1..N from the held phase 4
 #   en_rise: time in s at which EN rose; stages: the model's stage delays in ns
@@ -79,10 +89,7 @@ proc model::time_at_phase {crossing n stages elapsed} {
 # The crossings are printed as times after en_rise.
 proc model::ring_timing {figures} {
     set en_rise [hpw::figure $figures en_rise]
-    set crossings {}
-    for {set n 1} {[dict exists $figures crossing_$n]} {incr n} {
-        lappend crossings [expr {$en_rise + [hpw::figure $figures crossing_$n]}]
-    }
+    set crossings [model::crossings $figures]
     set stages [model::stage_delays $crossings]
     set count [llength $crossings]
     set en_fall [hpw::figure $figures en_fall]

@@ -382,24 +382,14 @@ proc plot::finish {path} {
 
 # Draw the code against EN width
 
-# Collect the model parameters that the agreement bench printed, stage delays in ns
-proc plot::model_parameters {figures path} {
-    set stages {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend stages [expr {[plot::figure $figures stage${k}_ps $path] / 1000.0}]
+# Read the model's plus-arguments that the agreement bench kept, one a line
+proc plot::model_arguments {path} {
+    set arguments [split [string trim [plot::read_text $path]] "\n"]
+    if {[llength $arguments] == 0} {plot::fail "$path holds no model arguments"}
+    foreach argument $arguments {
+        if {![regexp {^\+\w+=\S+$} $argument]} {plot::fail "$path has a line that is not a plus-argument: '$argument'"}
     }
-    set parameters [dict create stages $stages]
-    foreach name {start freeze done_delay wr_delay clock_lag quench_slope quench_drop vref
-            comparator_rise_short comparator_rise_long comparator_overdrive_short comparator_overdrive_long
-            comparator_fall_short comparator_fall_long comparator_width_short comparator_width_long} {
-        dict set parameters $name [plot::figure $figures $name $path]
-    }
-
-    # Pass the anode step's growth with excess bias where the bench printed it
-    if {[dict exists $figures quench_drop_gain]} {
-        dict set parameters quench_drop_gain [dict get $figures quench_drop_gain]
-    }
-    return $parameters
+    return $arguments
 }
 
 proc plot::code_vs_width {run outdir} {
@@ -422,7 +412,7 @@ proc plot::code_vs_width {run outdir} {
     set widths {}
     set codes {}
     set differences {}
-    foreach bias $biases {
+    foreach bias [concat $biases full] {
         set code [plot::figure $figures code_$bias $path]
         lappend widths [plot::figure $figures en_width_${bias}_ns $path]
         lappend codes $code
@@ -432,7 +422,7 @@ proc plot::code_vs_width {run outdir} {
     # Run the model over the whole range
     set sweep {}
     for {set width 1} {$width <= 260} {incr width 2} {lappend sweep $width}
-    set arguments [model::plusargs [plot::model_parameters $figures $path]]
+    set arguments [plot::model_arguments [file join [file dirname $path] model_arguments.txt]]
     puts "  .. running the model over [llength $sweep] EN widths"
     if {![file executable $model]} {plot::fail "the model $model is not built; run make model"}
     if {[catch {exec $model {*}$arguments +width=[join $sweep ,] 2>@1} output]} {

@@ -489,10 +489,7 @@ proc bench::density {trim_code} {
     variable root
     set figures [bench::run_deck model_long "ring over the full scale" [bench::body benches/model_long.sp $trim_code]]
     set en_rise [hpw::figure $figures en_rise]
-    set crossings {}
-    for {set n 1} {[dict exists $figures crossing_$n]} {incr n} {
-        lappend crossings [expr {$en_rise + [hpw::figure $figures crossing_$n]}]
-    }
+    set crossings [model::crossings $figures]
     set stages [model::stage_delays $crossings]
     set table [model::period_table $crossings $en_rise $stages]
     for {set k 0} {$k < 8} {incr k} {bench::emit stage${k}_ps [expr {[lindex $stages $k] * 1e3}]}
@@ -618,10 +615,7 @@ proc bench::agreement {trim_code} {
 
     # Time the stages against the time since release over the full scale
     set en_rise [hpw::figure $ring en_rise]
-    set crossings {}
-    for {set n 1} {[dict exists $ring crossing_$n]} {incr n} {
-        lappend crossings [expr {$en_rise + [hpw::figure $ring crossing_$n]}]
-    }
+    set crossings [model::crossings $ring]
     dict set parameters stages [model::stage_delays $crossings]
     set table [model::period_table $crossings $en_rise [dict get $parameters stages]]
     lassign $table at scale
@@ -636,8 +630,12 @@ proc bench::agreement {trim_code} {
     }
 
     # Run the model at the same excess biases and at the held pulse's EN width
+    # The datasheet's plot runs it again from the arguments kept here.
     set vex {1.53 1.91 2.29 2.66 2.98}
     set arguments [concat [model::plusargs $parameters] [model::table_plusargs $table]]
+    set handle [open [file join $::bench::dir model_arguments.txt] w]
+    puts $handle [join $arguments "\n"]
+    close $handle
     set output [model::run $root {*}$arguments +vex=[join $vex ,]]
     set model_codes [model::codes $output]
     if {[llength $model_codes] != [llength $vex]} {hpw::fail "the model gave [llength $model_codes] codes for [llength $vex] excess biases"}

@@ -30,6 +30,13 @@ check_error "stage delays: too few crossings" {model::stage_delays [crossings_fo
 check_error "stage delays: crossings out of order" {model::stage_delays {1 2 3 4 5 4.5 6 7 8 9 10 11}}
 check_error "stage delays: garbled crossing" {model::stage_delays {1 2 3 4 5 x 6 7 8 9 10 11}}
 
+# Crossings: printed after en_rise, returned as times
+set found [model::crossings [dict create en_rise 1e-9 crossing_1 0.5e-9 crossing_2 0.75e-9]]
+check "crossings: first after EN" [lindex $found 0] 1.5e-9 1e-18
+check "crossings: second after EN" [lindex $found 1] 1.75e-9 1e-18
+check "crossings: stop at the first gap" [llength [model::crossings [dict create en_rise 0 crossing_1 1 crossing_3 3]]] 1
+check_error "crossings: no EN rise" {model::crossings [dict create crossing_1 0.5e-9]}
+
 # Period table: a ring whose period grows by 1% every period
 proc slowing_crossings {count} {
     set list {}

@@ -56,11 +56,20 @@ check_error "figure: missing figure names itself" {plot::figure $figures code_85
 if {[catch {plot::figure $figures code_85c_3v5 command.log} message]} {
     check "figure: message names the figure" [string match "*code_85c_3v5*" $message] 1
 }
-set parameters [dict create stage0_ps 245.0 start 1.08]
-check_error "model: missing parameter" {plot::model_parameters $parameters command.log}
-if {[catch {plot::model_parameters $parameters command.log} message]} {
-    check "model: message names the parameter" [string match "*'stage1_ps'*" $message] 1
+set arguments_file [file join $root build test_plots_arguments.txt]
+file mkdir [file dirname $arguments_file]
+foreach {name text} {good "+stage0=0.247000\n+period_at=3.3,19.2\n" garbled "+stage0=0.247\nstage1 0.25\n" empty "\n"} {
+    set handle [open $arguments_file w]
+    puts -nonewline $handle [subst -nocommands -novariables $text]
+    close $handle
+    if {$name eq "good"} {
+        check "model arguments: read one a line" [plot::model_arguments $arguments_file] {+stage0=0.247000 +period_at=3.3,19.2}
+    } else {
+        check_error "model arguments: $name file" {plot::model_arguments $arguments_file}
+    }
 }
+file delete $arguments_file
+check_error "model arguments: missing file" {plot::model_arguments [file join $cases no_such_arguments.txt]}
 check_error "file: missing log" {plot::log_figures [file join $cases plots_run spec readback ss_cold command.log]}
 
 # The script as run from make
