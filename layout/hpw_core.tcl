@@ -21,9 +21,14 @@ set sizes [dict create \
     holdN       {0.3 0.13 1} \
     holdP       {0.3 0.13 1} \
     diode       {0.48 1.0 1} \
-    topbias     {1.0 1.0 4} \
-    topstack    {1.0 1.0 4} \
-    diodeP      {1.25 1.0 4} \
+    topbias     {1.0 1.0 8} \
+    topstack    {1.0 1.0 8} \
+    diodeP      {1.25 1.0 8} \
+    quietbias   {1.0 1.0 1} \
+    quietstack  {1.0 1.0 1} \
+    quietdiode  {1.25 1.0 1} \
+    feed        {1.25 1.0 4} \
+    diodeN      {1.0 1.0 2} \
     lineN       {2.0 0.13 2} \
     lineP       {2.0 0.13 2} \
     filter      {26.0 26.0} \
@@ -716,6 +721,15 @@ proc pair {nsize psize nnets pnets gn gp} {
     set ::cursor [expr {$xc + $d + 0.8}]
 }
 
+# alternate two nets over a device's contact columns
+proc strips {name first second} {
+    set nets {}
+    for {set i 0} {$i <= [lindex [devicesize $name] 2]} {incr i} {
+        lappend nets [expr {$i % 2 ? $second : $first}]
+    }
+    return $nets
+}
+
 
 # chain a reset flop
 proc dff {d clk rst rstb q qb tag} {
@@ -1205,8 +1219,8 @@ proc latch {xl tag q qb} {
 # place the blocks
 # From the bottom up: the latch rows, the phase bus, the switch, phase cell,
 # clock and freeze rows, and the current arrays. The load capacitors lie over
-# the phase cell and clock rows. The bias row, the filters and the flag logic
-# sit on the left, the filters over the bias row.
+# the phase cell and clock rows. The bias rows, the filters and the flag logic
+# sit on the left, the vbn filter over the bias rows.
 
 set xRing $leftWidth
 proc columnx {j} { expr {$::xRing + $::columnWidth*($j+1)} }
@@ -1559,33 +1573,52 @@ via via4 $xt $yWrcap
 vwire m4 $xt $yLogic3 $yWrcap
 stack $xt $yLogic3 1 4
 
-# draw the bias row
-# It shares its rails with the freeze row, and the vbn filter lies over it.
+# draw the bias rows
+# The upper row shares its rails with the freeze row and holds the vbp chain.
+# The lower one shares the clock row's and holds vbn's. The vbn filter lies
+# over both.
 progress "bias and filters"
 leftrow bias $yF
 pair [devicesize diode] {} {iring vss} {} iring {}
-pair [devicesize topstack] {} {vss stack vss stack vss} {} iring {}
-pair [devicesize topbias] {} {vbpd stack vbpd stack vbpd} {} iring {}
-pair {} [devicesize diodeP] {} {vdd vbpd vdd vbpd vdd} {} vbpd
+pair [devicesize topstack] {} [strips topstack vss stack] {} iring {}
+pair [devicesize topbias] [devicesize diodeP] [strips topbias vbpd stack] [strips diodeP vbpd vdd] iring vbpd
 
-# join the lines to their diodes while held
+# join vbp to its diode while held
 pair [devicesize lineN] [devicesize lineP] {vbpd vbp vbpd} {vbpd vbp vbpd} holdn busy
-pair [devicesize lineN] [devicesize lineP] {iring vbn iring} {iring vbn iring} holdn busy
 
-# route the row
-set xVbnLink [expr {$leftWidth - 3.7}]
+# route the upper row
 set xVbp [expr {$leftWidth - 2.9}]
 set xLand [expr {$leftWidth - 1.5}]
-set exits [list iring 0.5 iring $xIring vbn $xVbnLink vbn $xLand vbp $xVbp \
-    holdn $xHoldnFeed busy $xBusyFeed]
+set exits [list iring 0.5 iring $xIring vbp $xVbp holdn $xHoldnFeed busy $xBusyFeed]
 set bias [routerow bias $exits]
 vwire m4 $xIring [dict get $logic3 iring] [dict get $bias iring]
 via via3 $xIring [dict get $bias iring] h v
-exitwire $bias vbn $xVbnLink $yVbn
-via via3 $xVbnLink $yVbn h v
 exitwire $bias vbp $xVbp $yVbp
 via via3 $xVbp $yVbp h v
 portlabel iring m3 0.5 [dict get $bias iring]
+
+# draw the vbn chain
+# Its devices stand right of the middle, near the metal4 columns that bring
+# iring, holdn and busy up from the logic.
+leftrow vbnbias $yC
+set cursor 14.2
+pair [devicesize quietstack] {} {vss quiet} {} iring {}
+pair [devicesize quietbias] [devicesize quietdiode] {quiet vbq} {vdd vbq} iring vbq
+pair [devicesize diodeN] [devicesize feed] [strips diodeN vss vbnd] [strips feed vbnd vdd] vbnd vbq
+
+# join vbn to its diode while held
+pair [devicesize lineN] [devicesize lineP] {vbnd vbn vbnd} {vbnd vbn vbnd} holdn busy
+
+# route the lower row
+# The hold lines of the clock row run through it on tracks 4 and 6 from the
+# feeds onwards, so holdn and busy keep those tracks here.
+set xVbnLink [expr {$leftWidth - 3.7}]
+set holdTracks [list [list holdn 4 [firstpin vbnbias holdn] $xHoldnFeed] \
+    [list busy 6 [firstpin vbnbias busy] $xBusyFeed]]
+set vbnBias [routerow vbnbias [list iring $xIring vbn $xVbnLink vbn $xLand] $holdTracks]
+via via3 $xIring [dict get $vbnBias iring] h v
+exitwire $vbnBias vbn $xVbnLink $yVbn
+via via3 $xVbnLink $yVbn h v
 
 # carry holdn and busy on up from the hold lines
 foreach {net xfeed} [list holdn $xHoldnFeed busy $xBusyFeed] {
@@ -1602,7 +1635,7 @@ set yFilterP [expr {$yFilterN - $fl - 2.6}]
 
 # tie the vbn filter
 capacitor $fw $fl $xFilter $yFilterN
-set y [dict get $bias vbn]
+set y [dict get $vbnBias vbn]
 topplate $xFilter $yFilterN $xLand [expr {$y + 0.6}]
 via via3 $xLand $y h v
 rect m5 0.3 [expr {$yFilterN - 0.5}] [expr {$xFilter - $plate + 0.1}] [expr {$yFilterN + 0.5}]

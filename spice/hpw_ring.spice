@@ -63,23 +63,32 @@ xdummy node vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 .subckt hpw_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 run runb runc holdn holdp iring vdd vss
 * bias
-* The branch NMOS is a stacked pair because a single long NMOS leaks about 20 nA
-* at ff_hot with iring at zero. The pair copies about 21 uA into the PMOS diode.
+* Each line has a diode of its own, at about 21 uA for vbn and 42 uA for vbp,
+* so that the lines' 3 and 5.5 pF charge within about 150 ns of the bias
+* current at ss_cold; on the 5 uA of iring alone the first code after enable
+* read 23% low there. vbn's diode is fed through a quiet 5 uA PMOS diode.
+* Each branch NMOS is a stacked pair, because a single long NMOS leaks about
+* 20 nA at ff_hot with iring at zero.
 xdiode iring iring vss vss sg13_lv_nmos w=0.48u l=1u m=1
-xtopbias vbpd iring stack vss sg13_lv_nmos w=1u l=1u m=4
-xtopstack stack iring vss vss sg13_lv_nmos w=1u l=1u m=4
-xdiodep vbpd vbpd vdd vdd sg13_lv_pmos w=2.5u l=1u m=2
+xtopbias vbpd iring stack vss sg13_lv_nmos w=1u l=1u m=8
+xtopstack stack iring vss vss sg13_lv_nmos w=1u l=1u m=8
+xdiodep vbpd vbpd vdd vdd sg13_lv_pmos w=2.5u l=1u m=4
+xquietbias vbq iring quiet vss sg13_lv_nmos w=1u l=1u m=1
+xquietstack quiet iring vss vss sg13_lv_nmos w=1u l=1u m=1
+xquietdiode vbq vbq vdd vdd sg13_lv_pmos w=1.25u l=1u m=1
+xfeedn vbnd vbq vdd vdd sg13_lv_pmos w=1.25u l=1u m=4
+xdioden vbnd vbnd vss vss sg13_lv_nmos w=1u l=1u m=2
 
 * hold the bias lines through a conversion
 * A running source or sink holds less channel charge than a held one, so the
-* release moves vbn up and vbp down by 10 to 20 mV, and the diodes alone took
-* about 60 ns to pull them back, which bent the code against the width. These
-* gates join each line to its diode only while the ring is held, and open as
-* busy rises, so the lines keep the shift on their filters and the period
-* stays flat through the conversion. Each 4 um pair passes the n line, 0.52 V
-* under VDD at ss_cold, with about 10 kohm.
-xlinenn iring holdn vbn vss sg13_lv_nmos w=4u l=0.13u
-xlinenp iring holdp vbn vdd sg13_lv_pmos w=4u l=0.13u
+* release moves vbn up and vbp down by 10 to 20 mV, and the diodes took tens
+* of nanoseconds to pull them back, which bent the code against the width.
+* These gates join each line to its diode only while the ring is held, and
+* open as busy rises, so the lines keep the shift on their filters and the
+* period stays flat through the conversion. Each 4 um pair passes the n line,
+* 0.52 V under VDD at ss_cold, with about 10 kohm.
+xlinenn vbnd holdn vbn vss sg13_lv_nmos w=4u l=0.13u
+xlinenp vbnd holdp vbn vdd sg13_lv_pmos w=4u l=0.13u
 xlinepn vbpd holdn vbp vss sg13_lv_nmos w=4u l=0.13u
 xlinepp vbpd holdp vbp vdd sg13_lv_pmos w=4u l=0.13u
 
