@@ -109,7 +109,6 @@ let wr = v(wr)
 let ck0 = v(ck0)
 let ck2 = v(ck2)
 let t_start = 640e-9
-let count = 16
 .endc
 
 .include benches/model_ring.inc

@@ -1,7 +1,7 @@
 * Ring parameters for the model
 * The deck that includes this has run the transient and defined ph0 to ph7,
-* en, done, wr, ck0 and ck2 as vectors, and half (VDD/2), t_start (a time
-* before the EN pulse) and count (the crossings to time, 16 or more).
+* en, done, wr, ck0 and ck2 as vectors, and half (VDD/2) and t_start (a time
+* before the EN pulse).
 .control
 echo "measuring the ring for the model"
 let d0 = ph0 - ph4
@@ -18,6 +18,12 @@ echo "en_rise = $&en_rise"
 echo "en_fall = $&en_fall"
 echo "done_rise = $&done_rise"
 echo "wr_rise = $&wr_rise"
+
+* time every crossing up to EN falling, so that the freeze is walked from the
+* last of them, with 3% to spare for a slowing ring
+meas tran first when d1=0 rise=1 td=$&en_rise
+meas tran third when d1=0 rise=3 td=$&en_rise
+let count = floor((en_fall - en_rise) / ((third - first) / 16 * 1.03))
 
 .endc
 

@@ -107,7 +107,9 @@ proc model::ring_timing {figures} {
     if {$elapsed < $count} {hpw::fail "the frozen phase lies before the last timed crossing"}
     set t_freeze [model::time_at_phase $last $count $stages $elapsed]
 
-    set start [expr {([lindex $crossings 0] - $en_rise) * 1e9 - [lindex $stages 4]}]
+    # Extrapolate the steady ring back from crossing 4, into phase 8, so that the
+    # slow first transitions after the release shift the start and not the ring
+    set start [expr {([lindex $crossings 3] - $en_rise) * 1e9 - [tcl::mathop::+ {*}[lrange $stages 4 7]]}]
     set done_rise [hpw::figure $figures done_rise]
     set lag0 [expr {([hpw::figure $figures ck0_rise] - [lindex $crossings 11]) * 1e9 / [lindex $stages 0]}]
     set lag2 [expr {([hpw::figure $figures ck2_rise] - [lindex $crossings 13]) * 1e9 / [lindex $stages 2]}]

@@ -114,10 +114,14 @@ set even {0.25 0.25 0.25 0.25 0.25 0.25 0.25 0.25}
 # ring freezes at phase 4.5 + 16 + 4 = 24.5, 1.125 ns after the last crossing
 set timing [model::ring_timing [ring_figures $even 0.5]]
 check "ring timing: freeze" [dict get $timing freeze] 0.525 1e-6
-check "ring timing: start less a stage" [dict get $timing start] 0.15 1e-6
+check "ring timing: start of the steady ring" [dict get $timing start] 0.15 1e-6
 check "ring timing: done" [dict get $timing done_delay] 0.6 1e-6
 check "ring timing: write" [dict get $timing wr_delay] 4.0 1e-6
 check "ring timing: clock lag in stages" [dict get $timing clock_lag] 0.3 1e-6
+set slow [ring_figures $even 0.5]
+for {set n 2} {$n <= 16} {incr n} {dict set slow crossing_$n [expr {[dict get $slow crossing_$n] + 0.2e-9}]}
+dict set slow en_fall [expr {[dict get $slow en_fall] + 0.2e-9}]
+check "ring timing: a slow second transition moves the start" [dict get [model::ring_timing $slow] start] 0.35 1e-6
 set late [model::ring_timing [ring_figures $even 1.5]]
 check "ring timing: a later freeze reads later" [dict get $late freeze] 0.775 1e-6
 check_error "ring timing: missing frozen pair" {
