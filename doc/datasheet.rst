@@ -482,9 +482,10 @@ These checks were not run, or rest on estimates:
 - The comparator's timing jitter is an estimate from ``.noise``: ngspice has no periodic
   noise analysis and its devices are silent in a transient.
 - Mismatch runs are at tt only, and the model's code-density run and its agreement with
-  the transistors are at tt only. The density run takes the stage delays of each sample
-  and keeps the quench sink's and comparator's typical parameters, because its ramp is
-  set in EN width.
+  the transistors are at tt only. The density run takes each sample's stage delays and
+  its period against the time since EN rose from a full-scale run of the ring in the
+  macro, and keeps the quench sink's and comparator's typical parameters, because its
+  ramp is set in EN width.
 - The model's latch delay (0.6 ns) and Schmitt decision point (0.3 of a stage) are
   estimates, not measured. The logic's timing constraints take 0.8 ns for the latches and
   1.0 ns for a marginal Schmitt edge, also estimates.

@@ -315,9 +315,10 @@ corners. Entries 32 to 36 are the causes found in those runs and their repairs.
        ``vbp``. The code bends against the width: 1.7 LSB low at 56 ns on ff_hot, INL 1.08
        LSB on ss_cold and 1.04 on ff_hot, and a 300 ns pulse 7 LSB low on ss_cold (note 57).
      - serious
-     - None yet. A buffered bias line for the ring's sources and sinks, with its own
-       stability bench, is the fix under consideration; larger filters only slow the drift.
-     - pending (function, inl, chain_conversions)
+     - Gates join each line to its diode only while the ring is held, so the lines keep
+       the step of charge that the release puts on them and the period holds through the
+       conversion (note 71).
+     - code_density_inl, model_agreement, inl, chain_conversions
    * - 38
      - At ss_cold the ring's ``iring`` filter (1.4 pF on a 0.48/1 um diode) and then
        ``vbp`` are still settling 525 to 590 ns after enable, so the first conversion after
@@ -330,7 +331,7 @@ Model and logic
 ---------------
 
 The real-number model, the logic's bench around it and the stock OpenROAD flow were run
-against the specification's model and logic rows. Entries 39 to 44 are the faults found
+against the specification's model and logic rows. Entries 39 to 45 are the faults found
 there, each with the failing case.
 
 .. list-table::
@@ -389,3 +390,9 @@ there, each with the failing case.
      - The whole-circuit decks release enable 15 ns before a clk edge; in use the switch
        adds at most one clk period (20 ns) to the wake-up.
      - wake_up; ``make sim`` codes unchanged
+   * - 45
+     - ``density`` timed stages over 4.65 ns on an ideal 5 uA and ``agreement`` stopped at
+       56 ns, so neither saw the ring slow (note 71).
+     - serious
+     - Both run the macro's ring over the full scale.
+     - code_density_inl, model_agreement

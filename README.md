@@ -81,9 +81,9 @@ The rows that CI ends with as open are in `signoff/pending` with their figures a
 
 ![hpw_core layout](doc/hpw_core.png)
 
-`make layout` draws hpw_core from the kit's device generators into `build/layout/hpw_core.gds`, extracts it with `signoff extract` on `layout/extract.toml`, and merges parallel fingers with `scripts/merge_devices.tcl` into `build/extracted/hpw_core.merged.spice`, the netlist that both sign-off configurations simulate (794 transistors become 451; every wiring capacitance stays). `make layout-png` redraws the picture above. Neither the GDS nor the extraction is committed.
+`make layout` draws hpw_core from the kit's device generators into `build/layout/hpw_core.gds`, extracts it with `signoff extract` on `layout/extract.toml`, and merges parallel fingers with `scripts/merge_devices.tcl` into `build/extracted/hpw_core.merged.spice`, the netlist that both sign-off configurations simulate (823 transistors become 460; every wiring capacitance stays). `make layout-png` redraws the picture above. Neither the GDS nor the extraction is committed.
 
-The ring's eight half-stages stand in one row with a dummy column at each end, the p halves on one side so that a linear gradient cancels; the eight phase tracks run as one bus with a grounded shield between every two tracks and at both edges; each latch hangs under its phase column; the flag logic, the freeze drivers and the write delay sit in the left column, with the bias filters above them. `run`, `runb` and `runc` drop beside the middle of the ring.
+The ring's eight half-stages stand in one row with a dummy column at each end, the p halves on one side so that a linear gradient cancels; the eight phase tracks run as one bus with a grounded shield between every two tracks and at both edges; each latch hangs under its phase column; the flag logic, the freeze drivers and the write delay sit in the left column, with the bias row and the filters above them. Two bias rows hold the ring's diodes, the feeds of its two bias lines and the transmission gates that join each line to its diode while the ring is held. `run`, `runb` and `runc` drop beside the middle of the ring.
 
 The figures below come from the same CI run of 83931ec.
 
@@ -107,7 +107,7 @@ The figures below come from the same CI run of 83931ec.
 |---|---|---|
 | quench | the anode is held at Vex while the SPAD conducts, steps down by `quench_drop` + `quench_drop_gain` Vex as it stops, then falls at `quench_slope` | slope from the anode ramp between 2.9 and 1.15 V; the step from the time a 1.5 V and a 3.0 V avalanche keep the anode above VREF |
 | comparator | EN rises a + b/(Vex - VREF) after the anode passes VREF, and falls after it drops below by a delay taken between those of a short and a long pulse | the rise and fall delays of the same two avalanches |
-| ring | the phase starts at 4 `start` after EN rises while armed; stage k takes it from k to k + 1 in `stage<k>`; it freezes `freeze` after EN falls | the crossings of ph k - ph k+4 over 16 transitions of the 3.0 V avalanche, and the frozen pair voltages |
+| ring | the phase starts at 4 `start` after EN rises while armed; stage k takes it from k to k + 1 in `stage<k>` times the period table's scale at the time since EN rose (`period_at`, `period_scale`, linear between points, flat beyond them); it freezes `freeze` after EN falls | the stage delays and the table from the crossings of ph k - ph k+4 over the full scale in `benches/model_long.sp`, one table point a period; `start` and `freeze` from every crossing of the 3.0 V avalanche and its frozen pair voltages: `start` puts phase 8 on the fourth crossing, so the slow first transitions after the release move the start and not the ring, and `freeze` is walked from the last crossing before EN falls |
 | clocks | ck0 and ck2 follow the crossings into phases 0, 4 and 2, 6 by `clock_lag` stages; a freeze within `clock_threshold` (0.3 of a stage, an estimate) of the crossing leaves the clock where it was | the ck0 and ck2 edges of the same run |
 | flags | done `done_delay` after EN falls, wr `wr_delay` after done, the latches read the frozen phase `latch_delay` (0.6 ns, an estimate that only orders them before wr) after done | the same run |
 
@@ -115,8 +115,8 @@ The figures below come from the same CI run of 83931ec.
 
 Two benches run the model under signoff:
 
-- `density` (code_density_inl, 20 mismatch samples at tt) times each stage of the drawn core alone over 4.65 ns (12 crossings after the release at an ideal 5 uA), then ramps the EN width from 1.5 ns to 1030 stage delays in steps of a 17.37th of the mean stage delay, about 17,800 conversions shared by four runs of the model side by side (each takes every fourth width), drops the first and last codes with hits and code 1023, and reports the largest DNL and the INL of the cumulative counts. The quench and comparator keep their typical parameters there, because the ramp is set in EN width. Each sample writes the model's summed counts to `model_density.txt` in its run folder.
-- `agreement` (model_agreement, tt) runs three decks side by side after the trim search: `benches/model_macro.sp`, the macro without the logic, for the parameters, and `benches/agreement.sp` twice, the whole circuit with the logic, which converts avalanches at 1.53, 1.91 and 2.98 V in one deck and at 2.29 and 2.66 V in the other, with the host acknowledging as soon as `ready` rises. The host is a bench part, a controlled source that copies `ready` onto `ack` through the bench's 1 kohm input, outside the macro. It then runs the model at the same excess biases and prints both codes.
+- `density` (code_density_inl, 20 mismatch samples at tt) searches the trim code and then runs `benches/model_long.sp`: the macro without the logic, its anode held at 2.0 V through 1 kohm for 280 ns, 590 ns after enable, so that EN stays high past the full scale. It times every ring crossing of that pulse, about 1,090 at tt, and gives the model the stage delays averaged over the whole pulse and the period, one point a period, against the time since EN rose. It then ramps the EN width from 1.5 ns to 1030 stage delays in steps of a 17.37th of the mean stage delay, about 17,800 conversions shared by four runs of the model side by side (each takes every fourth width), drops the first and last codes with hits and code 1023, and reports the largest DNL and the INL of the cumulative counts. The quench and comparator keep their typical parameters there, because the ramp is set in EN width. Each sample writes the model's summed counts to `model_density.txt` in its run folder.
+- `agreement` (model_agreement, tt) runs five decks side by side after the trim search: `benches/model_macro.sp`, the macro without the logic, for the quench, comparator and flag parameters, `benches/model_long.sp` for the ring's stage delays and period table as in `density`, and `benches/agreement.sp` three times, the whole circuit with the logic. Those convert avalanches at 1.53, 1.91 and 2.98 V in one deck, at 2.29 and 2.66 V in another, and in the third one avalanche at 2.0 V whose switch stays closed for 215 ns, which keeps EN high for about 240 ns, near the full scale. The host acknowledges as soon as `ready` rises; it is a bench part, a controlled source that copies `ready` onto `ack` through the bench's 1 kohm input, outside the macro. The bench then runs the model at the same excess biases and at the long pulse's EN width, prints both codes, and keeps the model's arguments in `model_arguments.txt` in its run folder for the datasheet's plot.
 
 ## Logic
 
@@ -141,7 +141,7 @@ Four faults are planted, each a patch in `tests/faults/` that signoff applies to
 | Fault | Slip | Row it fails |
 |---|---|---|
 | `bias_pulldown_polarity.patch` | the power-down switch on the bias core's gate line takes en instead of enb, which holds the beta multiplier at zero current while enabled | bias_startup_current |
-| `ring_hold_gate.patch` | the four low-held phase nodes' hold devices on busy instead of holdn, in the ring's schematic and the layout; the stage delays spread from 140 to 440 ps | code_density_inl (model) |
+| `ring_hold_gate.patch` | the four low-held phase nodes' hold devices on busy instead of holdn, in the ring's schematic and the layout; the stage delays spread from about 100 to 460 ps and the devices go on pulling the frozen ring | model_agreement (model) |
 | `logic_correction_direction.patch` | the one-count correction near a ph0 edge runs the wrong way | logic_bench |
 | `layout_shield_missing.patch` (hpw_core) | the phase bus loses its grounded shield between the ph3 and ph4 tracks | phase_wire_spread |
 

@@ -21,7 +21,7 @@ Each bias line has a 26 by 26 um MIM filter (about 1 pF), vbn to VSS and vbp to 
 
 ## Open
 
-The remaining drift of about 0.9 % over 50 ns leaves a bow of roughly 0.4 LSB over a 64 ns pulse after the endpoint fit, as estimated from the period values and not yet simulated as INL. A cascoded or current-steered starving path that keeps the source drains still would remove it.
+The remaining drift, about 2% over 200 ns on the drawn core, was mended later by holding the lines on their filters through each conversion (note 71).
 
 ## Runs
 Every figure here is from the schematic (transistors with estimated wire loads) in ngspice, from a deck of the core alone at tt during design. Runs made during design were not kept.

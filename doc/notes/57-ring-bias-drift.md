@@ -8,8 +8,8 @@ The same filters settle slowly after a release at ss_cold: the 1.4 pF on `iring`
 
 ## Fix
 
-Not mended yet. A buffer that holds `vbp` and `iring` from the diodes at low impedance would cut the drift and settle in tens of nanoseconds; it is a feedback amplifier and comes with its own stability bench. Larger filters only slow the drift and make the settling worse. The rows stand open in `signoff/pending`.
+Mended by a diode of its own for each line, fed from a quiet copy of `iring`, which settles the lines within about 150 ns of the bias current, and by gates that join each line to its diode only while the ring is held, so the lines hold their level through a conversion (note 71).
 
 ## Runs
 
-The drift is from a 312 ns deck of the core alone on its merged extraction at tt, run by hand with `ngspice -b` (ring period from `ck0`, `iring` and `vbp` at 12 and 300 ns), on the core as drawn before its load MIM went from 2.5 to 2.4 um; the deck was not kept. The settling is from the `wake` deck at ss_cold with the bias and filter nodes saved. The INL and code figures are from the CI run that the README names.
+The drift is from a 312 ns deck of the core alone on its merged extraction at tt, run by hand with `ngspice -b` (ring period from `ck0`, `iring` and `vbp` at 12 and 300 ns), on the core as drawn before its load MIM went from 2.5 to 2.4 um; the deck was not kept. The settling is from the `wake` deck at ss_cold with the bias and filter nodes saved. The INL and code figures are from CI's run of 20ee13c.
