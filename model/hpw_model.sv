@@ -331,15 +331,17 @@ module hpw_core_model (
     end
 
     // Freeze, strobe the latches and write on en falling
+    // A freeze measured before EN falls freezes at once, at the phase that the
+    // ring had that long before.
     always @(negedge en) if (busy && !done && !frozen) begin
-        frozen_at <= #(freeze) conversion;
+        frozen_at <= #(freeze > 0.0 ? freeze : 0.0) conversion;
         done_at <= #(done_delay) conversion;
         strobe_at <= #(done_delay + latch_delay) conversion;
         written_at <= #(done_delay + wr_delay) conversion;
     end
 
     always @(frozen_at) if (frozen_at == conversion) begin
-        if (running) theta = phase_at($realtime);
+        if (running) theta = phase_at($realtime + (freeze < 0.0 ? freeze : 0.0));
         running = 1'b0;
         frozen = 1'b1;
         if (strobed) sample();
