@@ -324,8 +324,9 @@ corners. Entries 32 to 36 are the causes found in those runs and their repairs.
        ``vbp`` are still settling 525 to 590 ns after enable, so the first conversion after
        a release reads 3 to 13 LSB low (note 57).
      - serious
-     - None yet: the same buffered bias line would settle in tens of nanoseconds.
-     - pending (function, wake_code_change)
+     - Each line has a diode of its own at about 21 and 42 uA, fed from ``iring``, so the
+       lines charge within about 150 ns of the bias current at ss_cold (note 71).
+     - function, wake_code_change, chain_conversions
 
 Model and logic
 ---------------

@@ -140,12 +140,12 @@ module hpw_core_model (
     output logic       wr
 );
     real stage [8];
-    real start = 1.085;         // en rising to the release at phase 4
-    real freeze = 1.002;        // en falling to the frozen phase
-    real done_delay = 1.019;    // en falling to done
-    real wr_delay = 4.565;      // done to wr
+    real start = 1.322;         // en rising to the release at phase 4
+    real freeze = 1.261;        // en falling to the frozen phase
+    real done_delay = 1.021;    // en falling to done
+    real wr_delay = 5.645;      // done to wr
     real latch_delay = 0.6;     // done to the latch outputs
-    real clock_lag = 1.28;      // clock edge after its phase's crossing, in stages
+    real clock_lag = 1.264;     // clock edge after its phase's crossing, in stages
     real threshold = 0.3;       // Schmitt decision after the crossing, in stages
     real offset [8];            // latch offsets, in stages
     real period_at [$];         // ns after EN rose
@@ -168,7 +168,7 @@ module hpw_core_model (
 
     initial begin
         for (int k = 0; k < 8; k++) begin
-            value = 0.2465;
+            value = 0.249;
             void'($value$plusargs($sformatf("stage%0d=%%f", k), value));
             stage[k] = value;
             value = 0.0;

@@ -76,7 +76,7 @@ set plain [lindex [model::codes [model::run $root +width=200.1]] 0]
 set slower [lindex [model::codes [model::run $root +width=200.1 +period_at=99,101 +period_scale=1.0,1.02]] 0]
 check "model table: codes before the step agree" \
     [model::codes [model::run $root +width=60.1 +period_at=99,101 +period_scale=1.0,1.02]] [model::codes [model::run $root +width=60.1]]
-check "model table: 2% slower over the last 100 ns" [expr {$plain - $slower}] [expr {round(0.02 / 1.02 * 100 / 0.2465 * 1)}] 1
+check "model table: 2% slower over the last 100 ns" [expr {$plain - $slower}] [expr {round(0.02 / 1.02 * 100 / 0.249 * 1)}] 1
 set early [lindex [model::codes [model::run $root +width=60.1 +freeze=-0.5]] 0]
 set zero [lindex [model::codes [model::run $root +width=60.1 +freeze=0.0]] 0]
 check "model freeze: half a nanosecond before EN falls reads two stages fewer" [expr {$zero - $early}] 2 0
