@@ -111,16 +111,16 @@ biases at test, and read Vex through it at any temperature.
 Timing
 ------
 
-The figures are from the drawn core's extraction in CI's run of commit 83931ec (the
-``core`` and ``wake`` benches), at tt, ss_cold and ff_hot.
+The figures are from the drawn core's extraction in the sign-off run of commit 14e21b6
+(``make test``; the ``core`` and ``wake`` benches), at tt, ss_cold and ff_hot.
 
 ================================  =======  =======  =======  ====  ==========================
 Interval                          tt       ss_cold  ff_hot   Unit  Note
 ================================  =======  =======  =======  ====  ==========================
 enable rising to the first code   635      635      635      ns    24 clk cycles, then 3.0 V
-EN rising to the ring's release   0.99     1.73     0.67     ns
+EN rising to the ring's release   0.99     1.72     0.67     ns
 EN falling to the ring's freeze   1.16     1.91     0.80     ns
-done to the write strobe          4.34     5.10     3.75     ns    tracks the ring's current
+done to the write strobe          5.17     6.08     4.36     ns    tracks the ring's current
 write to ready                    20-40    20-40    20-40    ns    two clk rising edges
 ack falling to the next arm       20-40    20-40    20-40    ns    two clk rising edges
 ================================  =======  =======  =======  ====  ==========================
@@ -136,8 +136,8 @@ Every row of the specification is listed with its limit and the values over the 
 corners: tt (1.2 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -20 C, resistors and
 capacitors wcs) and ff_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). Min and Max are taken over
 the corners and, where the row has one, the fixed-seed mismatch run of 20 samples at
-tt, and Typ is tt. All values come from CI's run of commit 83931ec (``signoff run
-signoff/haapulsewidth.toml``). In the Source column, *extracted* is the whole circuit
+tt, and Typ is tt. All values come from the sign-off run of commit 14e21b6 (``make
+test``, which ran ``signoff run signoff/haapulsewidth.toml``). In the Source column, *extracted* is the whole circuit
 with the drawn core's extraction and the bias, quench sink and comparator from their
 transistor netlists, *schematic* is a block's transistor netlist alone, and *model* is
 the real-number model with parameters from extracted-core runs. Rows marked **not met**
@@ -155,16 +155,16 @@ stand open.
      - Unit
      - Source (bench)
    * - code error against EN width over stage delay, 1.5, 2.25 and 3.0 V
-     - 0.35
-     - 0.35
-     - 2.20
-     - at most 2, **not met** at ss_cold
+     - 0.74
+     - 0.74
+     - 0.96
+     - at most 2
      - LSB
      - extracted (chain)
    * - LSB, the ring's stage delay
      - 176.2
-     - 246.5
-     - 370.8
+     - 248.7
+     - 375.5
      - 240 to 260 at tt
      - ps
      - extracted (chain)
@@ -192,25 +192,25 @@ stand open.
    * - DNL of the phase intervals with the latches' offsets
      - 0.007
      - 0.007
-     - 0.084
+     - 0.082
      - within 0.5 (0.3 stretch)
      - LSB
      - extracted core (dnl)
    * - INL, 4 to 64 ns through the comparator, endpoint fit
-     - 0.55
-     - 0.55
-     - 1.07
-     - within 1.0, **not met** at ff_hot
+     - 0.25
+     - 0.25
+     - 0.31
+     - within 1.0
      - LSB
      - extracted (inl)
    * - code-density INL over the full scale, 20 mismatch samples
-     - 0.050
+     - 0.061
      -
-     - 0.083
+     - 0.108
      - within 1.5
      - LSB
      - model (density)
-   * - model against transistors, code at 1.53 to 2.98 V
+   * - model against transistors, code at 1.53 to 2.98 V and at 244 ns of EN
      -
      - 1
      -
@@ -218,9 +218,9 @@ stand open.
      - LSB
      - model and extracted (agreement)
    * - excess-bias readback error at -20 and 85 C, line fitted at 27 C
-     - 18.4
-     - 31.3
-     - 31.3
+     - 16.7
+     - 28.4
+     - 33.9
      - at most 60
      - mV
      - extracted (readback)
@@ -232,16 +232,16 @@ stand open.
      - ns
      - extracted (wake)
    * - power-down current, both supplies
-     - 0.245
-     - 0.253
-     - 0.676
+     - 0.286
+     - 0.302
+     - 0.753
      - at most 1 at ff_hot
      - uA
      - extracted, routed logic (powerdown)
    * - analog power while converting
-     - 0.46
-     - 0.74
-     - 1.17
+     - 0.52
+     - 0.80
+     - 1.24
      - at most 0.9 at tt (every corner is a stretch row, missed at ff_hot)
      - mW
      - extracted (power)
@@ -260,9 +260,9 @@ stand open.
      - uA
      - schematic (startup)
    * - comparator timing jitter, estimate from .noise
-     - 0.056
-     - 0.129
-     - 0.241
+     - 0.055
+     - 0.127
+     - 0.240
      - below 0.5 (stretch)
      - LSB rms
      - extracted core, schematic comparator (jitter)
@@ -318,14 +318,14 @@ stand open.
    * - lv gate to source, drain or bulk
      -
      -
-     - 1.614
+     - 1.626
      - at most 1.65 at ff_hot
      - V
      - extracted (wake)
    * - lv drain to source
      -
      -
-     - 1.470
+     - 1.475
      - at most VDD (1.32) at ff_hot, **not met**
      - V
      - extracted (wake)
@@ -353,9 +353,9 @@ The design's own rows, from the same run:
    * - wrong conversions among six: afterpulses, an avalanche at re-arming, a 100 us
        wait, a 276 ns pulse
      - 0
-     - 2
      - 0
-     - 0, **not met** at ss_cold
+     - 0
+     - 0
      - extracted (chain)
    * - INL codes that are not the floor of the frozen ring phase
      - 0
@@ -370,21 +370,21 @@ The design's own rows, from the same run:
      - 0
      - extracted (wake)
    * - 3.0 V code after a release with the anode at Vex, change
-     - 2
-     - 10
      - 0
-     - at most 2 LSB, **not met** at ss_cold
+     - 0
+     - 1
+     - at most 2 LSB
      - extracted (wake)
    * - stage delay at a fixed 5 uA, slope from -20 to 85 C
-     - 196
-     - 199
-     - 64
+     - 149
+     - 186
+     - 79
      - at most 200 ppm/K
      - extracted core (ring_tc)
    * - done to write strobe
-     - 4.34
-     - 5.10
-     - 3.75
+     - 5.17
+     - 6.08
+     - 4.36
      - at least 3 ns
      - extracted core (core)
    * - comparator edge-delay difference, change from -20 to 85 C
@@ -414,7 +414,7 @@ The design's own rows, from the same run:
    * - bias loop gain margin
      - 8.28
      - 7.88
-     - 8.63
+     - 8.62
      - at least 6 dB
      - schematic (bias_loop)
    * - bias loop overshoot after a 2% current step
@@ -425,22 +425,22 @@ The design's own rows, from the same run:
      - schematic (bias_loop)
 
 The drawn core, signed off on its own by ``signoff run signoff/hpw_core.toml`` in the
-same CI run, passes DRC and LVS, measures 14,985 um2, and holds the spread of its eight
+same run, passes DRC and LVS, measures 14,985 um2, and holds the spread of its eight
 phase nodes' wiring capacitance to 0.77% and their largest coupling to 1.38% of a node
-(limits 2% each), with a DNL of 0.0070, 0.0844 and 0.0091 LSB at tt, ss_cold and ff_hot.
+(limits 2% each), with a DNL of 0.0071, 0.0820 and 0.0085 LSB at tt, ss_cold and ff_hot.
 
 Plots
 -----
 
 The plots are drawn by ``make plots`` (``scripts/plots.tcl``) from the run folders of
-CI's run of commit 83931ec, and the layout by ``make layout-png`` (``layout/plot.py``)
+the sign-off run of commit 14e21b6, and the layout by ``make layout-png`` (``layout/plot.py``)
 from the built GDS. They are generated files, so redraw them rather than editing them.
 
 .. figure:: code_vs_width.png
 
    Code against EN width at tt: the whole circuit with the extracted core at five excess
-   biases from 1.53 to 2.98 V, and the model over the full scale with the parameters of
-   the same bench's block runs (agreement).
+   biases from 1.53 to 2.98 V and at one pulse of 244 ns of EN, and the model over the
+   full scale with the parameters of the same bench's block runs (agreement).
 
 .. figure:: dnl_inl.png
 
@@ -465,17 +465,12 @@ Open rows and checks not run
 
 These rows are not met and stand in the project's pending list:
 
-- Code error (function), 2.20 LSB at ss_cold, the mismatch of six conversions, 2 at
-  ss_cold, and the code change after a release, 10 LSB at ss_cold. The ring's bias
-  filter on ``iring`` (1.4 pF on a 0.48/1 um diode) and then ``vbp`` are still settling
-  600 ns after enable at ss_cold, so the first conversion after a release reads low.
-- INL through the comparator, 1.07 LSB at ff_hot, and the 276 ns pulse at ss_cold,
-  6 LSB low. The ring's bias lines drift by about 2% over 200 ns of a conversion, as the
-  switching couples into them. A buffered bias line for the ring is the fix for both,
-  and is not built.
 - Device ratings at ff_hot: the comparator's fold PMOS hold 3.511 V across their gates
   and 3.761 V from drain to source in power-down, and the latches' outputs and floating
-  stack nodes in the busy flop and the done latch reach 1.470 V from drain to source.
+  stack nodes in the busy flop and the done latch reach 1.475 V from drain to source.
+
+The stretch row for the converting power at every corner is missed at ff_hot (1.24 mW
+against 0.9).
 
 These checks were not run, or rest on estimates:
 

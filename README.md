@@ -21,24 +21,24 @@ Every block is transistors on IHP SG13G2. The core (hpw_core: the ring, its gati
 
 Figures not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from the CI run `.ci/run` of commit 83931ec on a clean clone (2026-12-21), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
+The figures come from `make test` on commit 14e21b6 (2026-12-22), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| function: code error against EN width over stage delay (LSB) | at most 2 | 0.35 | 2.20 | 1.72 | extracted | chain |
-| LSB, stage delay over ten periods (ps) | 240 to 260 at tt | 246.5 | 370.8 | 176.2 | extracted | chain |
+| function: code error against EN width over stage delay (LSB) | at most 2 | 0.74 | 0.96 | 0.81 | extracted | chain |
+| LSB, stage delay over ten periods (ps) | 240 to 260 at tt | 248.7 | 375.5 | 176.2 | extracted | chain |
 | EN width at 1.5 V (ns) | at least 8 | 10.50 | 10.86 | 10.49 | extracted | chain |
 | EN width at 3.0 V (ns) | at most 64 | 56.42 | 58.24 | 56.07 | extracted | chain |
 | width span (ns) | at least 40 | 45.9 | 47.4 | 45.6 | extracted | chain |
-| DNL of the phase intervals with the latches' offsets (LSB) | within 0.5 | 0.0070 | 0.0844 | 0.0091 | extracted | dnl |
-| DNL over 20 mismatch samples at tt (LSB) | within 0.5 | 0.052 (worst) | | | extracted | dnl |
-| INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.55 | 0.75 | 1.07 | extracted | inl |
-| code-density INL over the full scale, 20 mismatch samples at tt (LSB) | within 1.5 | 0.083 (worst) | | | model | density |
-| model against transistors, code at 1.53 to 2.98 V (LSB) | within 1 at tt | 1 | | | model, extracted | agreement |
-| excess-bias readback at -20 and 85 C (mV) | at most 60 | 31.3 | 30.6 | 18.4 | extracted | readback |
+| DNL of the phase intervals with the latches' offsets (LSB) | within 0.5 | 0.0071 | 0.0820 | 0.0085 | extracted | dnl |
+| DNL over 20 mismatch samples at tt (LSB) | within 0.5 | 0.062 (worst) | | | extracted | dnl |
+| INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.25 | 0.25 | 0.31 | extracted | inl |
+| code-density INL over the full scale, 20 mismatch samples at tt (LSB) | within 1.5 | 0.108 (worst) | | | model | density |
+| model against transistors, code at 1.53 to 2.98 V and at 244 ns of EN (LSB) | within 1 at tt | 1 | | | model, extracted | agreement |
+| excess-bias readback at -20 and 85 C (mV) | at most 60 | 28.4 | 33.9 | 16.7 | extracted | readback |
 | wake-up to the first code (ns) | at most 1000 | 635 | 635 | 635 | extracted | wake |
-| power-down current, both supplies (uA) | at most 1 at ff_hot | 0.253 | 0.245 | 0.676 | extracted, routed | powerdown |
-| analog power while converting (mW) | at most 0.9 at tt | 0.74 | 0.45 | 1.17 | extracted | power |
+| power-down current, both supplies (uA) | at most 1 at ff_hot | 0.302 | 0.286 | 0.753 | extracted, routed | powerdown |
+| analog power while converting (mW) | at most 0.9 at tt | 0.80 | 0.52 | 1.24 | extracted | power |
 | bias start-up, worst case (ns) | at most 1000 | 322 | 347 | 330 | schematic | startup |
 | bias current after start-up (uA) | at least 0.5 | 4.98 | 4.86 | 4.98 | schematic | startup |
 | comparator jitter, estimate from .noise (LSB rms) | below 0.5 (stretch) | 0.13 | 0.06 | 0.24 | extracted core, schematic comparator | jitter |
@@ -49,7 +49,7 @@ The figures come from the CI run `.ci/run` of commit 83931ec on a clean clone (2
 | router violations | 0 | 0 | | | routed | flow |
 | hv gate voltage (V) | at most 3.3 |  |  | 3.51 | extracted | wake |
 | hv drain-source voltage (V) | at most VDDH (3.6) |  |  | 3.76 | extracted | wake |
-| lv gate voltage (V) | at most 1.65 |  |  | 1.61 | extracted | wake |
+| lv gate voltage (V) | at most 1.65 |  |  | 1.63 | extracted | wake |
 | lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.47 | extracted | wake |
 
 The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 276 ns pulse is overrange (code 1023) only where the stage delay is below 269 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 336 cells of the routed netlist, the larger of two figures: 0.238 uA from the fast and slow Liberty views, which assume the logic on VDD, and an operating point of the routed netlist built from the kit's SPICE cells behind its supply switch (0.012 uA at ff_hot). Before the switch, the logic on VDD leaked 2.32 uA at ff and 85 C (design notes 64 and 67).
@@ -58,24 +58,26 @@ The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| wrong conversions among six (afterpulses, avalanche at re-arming, 100 us wait, 276 ns pulse) | 0 | 0 | 2 | 0 | extracted | chain |
+| wrong conversions among six (afterpulses, avalanche at re-arming, 100 us wait, 276 ns pulse) | 0 | 0 | 0 | 0 | extracted | chain |
 | INL codes that are not the floor of the frozen ring phase | 0 | 0 | 0 | 0 | extracted | inl |
 | results during the wake timer or after enable drops mid-pulse | 0 | 0 | 0 | 0 | extracted | wake |
 | releases without awake | 0 | 0 | 0 | 0 | extracted | wake |
-| 3.0 V code after a release with the anode at Vex, change (LSB) | at most 2 | 2 | 10 | 0 | extracted | wake |
-| stage delay at a fixed 5 uA, -20 to 85 C (ppm/K) | at most 200 | 196 | 199 | 64 | extracted | ring_tc |
+| 3.0 V code after a release with the anode at Vex, change (LSB) | at most 2 | 0 | 0 | 1 | extracted | wake |
+| stage delay at a fixed 5 uA, -20 to 85 C (ppm/K) | at most 200 | 149 | 186 | 79 | extracted | ring_tc |
 | comparator edge-delay difference, change over -20 to 85 C (ns) | at most 0.3 | 0.069 | 0.230 | 0.049 | schematic | comparator |
 | comparator edge-delay difference, 4 ns against 64 ns pulses (ps) | at most 75 | 0.9 | 2.9 | 0.3 | schematic | comparator |
 | anode ramp fit residue (mV) | at most 15 | 1.92 | 2.25 | 1.94 | schematic | quench |
 | comparator loop, smallest phase margin (degrees) | at least 45 | 74.8 | 72.9 | 76.6 | schematic | comparator_loop |
 | bias loop gain margin (dB) | at least 6 | 8.28 | 7.88 | 8.62 | schematic | bias_loop |
 | bias loop overshoot after a 2% current step (%) | at most 5 | 0.08 | 0.03 | 0.31 | schematic | bias_loop |
-| done to write strobe (ns) | at least 3 | 4.34 | 5.10 | 3.75 | extracted | core |
+| done to write strobe (ns) | at least 3 | 5.17 | 6.08 | 4.36 | extracted | core |
 | EN width at 1.5 V over 20 mismatch samples at tt, smallest (ns) | at least 8 | 8.66 | | | schematic | widths |
 | EN width at 3.0 V over 20 mismatch samples at tt, largest (ns) | at most 64 | 58.10 | | | schematic | widths |
 | width span over 20 mismatch samples at tt, smallest (ns) | at least 40 | 43.84 | | | schematic | widths |
 
-The rows that CI ends with as open are in `signoff/pending` with their figures and causes. The largest is a drift of the ring's bias lines while the ring runs, as the switching couples into `iring` and `vbp` (design note 57): the period grows by about 2% over 200 ns of a conversion, which bends the code against the width (inl at ff_hot, and the 276 ns pulse at ss_cold among the chain's conversions). At ss_cold the ring's bias filter is also still settling at the first conversion after a release (function, wake_code_change). The comparator's fold PMOS and the latches' outputs break the device ratings at ff_hot. The stretch row for the converting power at every corner is missed at ff_hot (1.17 mW against 0.9). The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
+The rows that CI ends with as open are in `signoff/pending` with their figures and causes: the comparator's fold PMOS and the latches' outputs break the device ratings at ff_hot. The stretch row for the converting power at every corner is missed at ff_hot (1.24 mW against 0.9).
+
+The ring's period holds through a whole conversion. Its sinks and sources take their gates from two lines, `vbn` and `vbp`, each with a diode of its own fed from the bias current and a MIM filter; a transmission gate joins each line to its diode only while the ring is held, so the step of charge that the release puts on the lines stays on their filters and becomes part of the stage delay (design note 71). In the full-scale run of `agreement` at tt the period of the first ring periods is 0.997 of the period at the end of the conversion. The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
 
 ## Drawn core
 
@@ -85,7 +87,7 @@ The rows that CI ends with as open are in `signoff/pending` with their figures a
 
 The ring's eight half-stages stand in one row with a dummy column at each end, the p halves on one side so that a linear gradient cancels; the eight phase tracks run as one bus with a grounded shield between every two tracks and at both edges; each latch hangs under its phase column; the flag logic, the freeze drivers and the write delay sit in the left column, with the bias row and the filters above them. Two bias rows hold the ring's diodes, the feeds of its two bias lines and the transmission gates that join each line to its diode while the ring is held. `run`, `runb` and `runc` drop beside the middle of the ring.
 
-The figures below come from the same CI run of 83931ec.
+The figures below come from the same run of 14e21b6.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -93,15 +95,15 @@ The figures below come from the same CI run of 83931ec.
 | DRC, LVS | pass | `signoff run signoff/hpw_core.toml` |
 | spread of the eight phase nodes' wiring capacitance (limit 2%) | 0.77% | extracted, wires |
 | largest coupling between two phase nodes (limit 2% of a node) | 1.38% | extracted, wires |
-| core_dnl, DNL on the core alone (LSB, limit at most 0.5) | 0.0070 at tt, 0.0844 at ss_cold, 0.0091 at ff_hot | extracted, dnl |
+| core_dnl, DNL on the core alone (LSB, limit at most 0.5) | 0.0071 at tt, 0.0820 at ss_cold, 0.0085 at ff_hot | extracted, dnl |
 | freeze skew, run falling to runb rising (ps) | 138 at tt, 241 at ss_cold, 87 at ff_hot | extracted, core |
-| EN rising to run (ns) | 0.99 at tt, 1.73 at ss_cold, 0.67 at ff_hot | extracted, core |
+| EN rising to run (ns) | 0.99 at tt, 1.72 at ss_cold, 0.67 at ff_hot | extracted, core |
 | EN falling to freeze (ns) | 1.16 at tt, 1.91 at ss_cold, 0.80 at ff_hot | extracted, core |
-| frozen-node drift over 200 ns (mV) | 90 at tt, 32 at ss_cold, 49 at ff_hot | extracted, core |
+| frozen-node drift over 200 ns (mV) | 41 at tt, 33 at ss_cold, 71 at ff_hot | extracted, core |
 
 ## Real-number model
 
-`model/hpw_model.sv` is the macro's behaviour in SystemVerilog. The anode is a piecewise-linear real, carried as its value and slope since the last event, and `rtl/hpw_ctrl.sv` itself counts and decodes the model's ring. Every parameter can be set by a plus-argument (`+name=value`); the defaults are the extracted-core block runs of `agreement` at tt, as in CI's run of cec1c9d.
+`model/hpw_model.sv` is the macro's behaviour in SystemVerilog. The anode is a piecewise-linear real, carried as its value and slope since the last event, and `rtl/hpw_ctrl.sv` itself counts and decodes the model's ring. Every parameter can be set by a plus-argument (`+name=value`); the defaults are the extracted-core block runs of `agreement` at tt in the run of 14e21b6, with the eight stage delays set to their mean, 0.249 ns.
 
 | Part | Behaviour | Parameters |
 |---|---|---|
@@ -124,7 +126,7 @@ Two benches run the model under signoff:
 
 - `logic` (logic_bench): `tests/hpw_ctrl_bench.sv` in Icarus around the model. It freezes the model's ring in the middle of every fine phase, on both sides of every ph0 and ph2 crossing and inside their clock buffers' windows, at all fifteen carries into the high counter and at the overflow; it moves the clocks and the ph0 latch pair early for the downward correction, spreads the stage delays by up to 8%, lets the comparator's fall delay grow with the width, and runs overrange, afterpulses, ack and re-arm, enable dropped mid-pulse and the wake sequence. Each code is judged against the EN width walked over the model's own stage delays, never against a copy of the decode. It prints `failures` and `checks`.
 - `reset` (logic_reset): `tests/hpw_ctrl_reset.sv`, the RTL alone in Icarus, sampled at every clk edge and output change from the first reset edge through two wakes, fails on any unknown or floating output.
-- `flow` (logic_setup_slack, logic_hold_slack, logic_route_violations): `scripts/logic_flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`) with CORNERS slow and fast, a 5% derate, fill cells without decap and a clock tree within the Liberty fanout of 8, and prints the worst setup and hold slack over both corners and the detailed router's violations. `flow/hpw_ctrl.sdc` sets ck0 and ck2 at 1.39 ns, eight of the shortest stage delay over the corners on the extracted core (174.8 ps, `dnl` at ff_hot in CI's run of 83931ec), ck2 a quarter period after ck0, clk at 50 MHz, and bounds the paths from the counter, the flag and the latch inputs into the result register by 1.94 ns: the shortest done-to-write delay, 3.74 ns on the extracted core (`core` at ff_hot, 3.746 ns in the same run), less 0.8 ns for the latches and 1.0 ns for a marginal Schmitt edge. Those two are conservative estimates, not measured. The crossings into clk are declared asynchronous. A synthesis hook lets ABC collapse the decode before mapping (design note 63). The placer spreads the cells evenly over the core, and each pin gets one access point in global and detailed routing, so the router needs four passes and the flow about two CPU minutes.
+- `flow` (logic_setup_slack, logic_hold_slack, logic_route_violations): `scripts/logic_flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`) with CORNERS slow and fast, a 5% derate, fill cells without decap and a clock tree within the Liberty fanout of 8, and prints the worst setup and hold slack over both corners and the detailed router's violations. `flow/hpw_ctrl.sdc` sets ck0 and ck2 at 1.39 ns, below the shortest ring period over the corners on the extracted core (1.402 ns, eight stage delays of `ring_tc` at ff_hot in the run of 14e21b6), ck2 a quarter period after ck0, clk at 50 MHz, and bounds the paths from the counter, the flag and the latch inputs into the result register by 1.94 ns: a done-to-write delay of 3.74 ns, below the shortest that `core` measures on the extracted core (4.36 ns at ff_hot in the same run), less 0.8 ns for the latches and 1.0 ns for a marginal Schmitt edge. The latch and Schmitt allowances are estimates, not measured. The crossings into clk are declared asynchronous. A synthesis hook lets ABC collapse the decode before mapping (design note 63). The placer spreads the cells evenly over the core, and each pin gets one access point in global and detailed routing, so the router needs four passes and the flow about two CPU minutes.
 
 `make flow` runs the same script into `build/flow` and leaves the routed netlist in `build/flow/hpw_ctrl.routed.v`, which `powerdown` reads for the logic's leakage: the sum of Liberty leakage over every routed cell with the larger of the fast and slow views, and at every corner an operating point of the routed netlist from the kit's SPICE cells behind its supply switch in power-down, of which the larger is taken.
 
@@ -136,12 +138,12 @@ This project needs `signoff`, the project's sign-off command, on PATH. Only a ru
 
 `signoff/haapulsewidth.toml` includes the locked limits in `signoff/haapulsewidth.limits.toml`, lists the four leaf blocks (hpw_bias, hpw_quench, hpw_comparator and the drawn hpw_core) and defines the benches. `signoff/hpw_core.toml` includes `signoff/hpw_core.limits.toml` and signs off the drawn core alone: DRC, LVS, extraction, core_dnl, the wire-load rows and a planted layout fault. The whole-circuit benches are command benches (`scripts/run_bench.tcl`): each first searches the bias trim code at 27 C, prints it as `trim_code`, and then runs its deck with that code.
 
-Four faults are planted, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug. All four were caught in the CI run above.
+Four faults are planted, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug. All four were caught in the run above.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
 | `bias_pulldown_polarity.patch` | the power-down switch on the bias core's gate line takes en instead of enb, which holds the beta multiplier at zero current while enabled | bias_startup_current |
-| `ring_hold_gate.patch` | the four low-held phase nodes' hold devices on busy instead of holdn, in the ring's schematic and the layout; the stage delays spread from about 100 to 460 ps and the devices go on pulling the frozen ring | model_agreement (model) |
+| `ring_hold_gate.patch` | the four low-held phase nodes' hold devices on busy instead of holdn, in the ring's schematic and the layout; the stage delays spread from 104 to 445 ps in the run above and the devices go on pulling the frozen ring | model_agreement (model) |
 | `logic_correction_direction.patch` | the one-count correction near a ph0 edge runs the wrong way | logic_bench |
 | `layout_shield_missing.patch` (hpw_core) | the phase bus loses its grounded shield between the ph3 and ph4 tracks | phase_wire_spread |
 
@@ -156,7 +158,7 @@ make test
 
 The first installs the Debian packages the project uses and checks for ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD, Magic, tclsh, signoff, the ihp-sg13g2 kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`. The second builds the logic, the model, the layout and the routed logic, runs the project's tests, and then runs `signoff run` on each configuration in `signoff/`, four jobs at a time, with `hpw_core` starting as soon as the layout is built. CI runs both through `.ci/run`, which also prints `signoff/pending` and the CPU total.
 
-`make sim` draws and extracts the core if it is not built yet, runs the whole circuit at tt with the extracted core, and prints the codes for avalanches at 1.5, 2.25 and 3.0 V. It took 4.2 minutes on one core here, with codes 42, 136 and 227 for EN widths of 10.57, 33.64 and 56.41 ns.
+`make sim` draws and extracts the core if it is not built yet, runs the whole circuit at tt with the extracted core, and prints the codes for avalanches at 1.5, 2.25 and 3.0 V. It took 2.0 minutes on one core here (1.8 CPU minutes) on commit 14e21b6, with codes 42, 135 and 226 for EN widths of 10.57, 33.64 and 56.41 ns.
 
 ## Ports
 
@@ -177,7 +179,7 @@ The first installs the Debian packages the project uses and checks for ngspice, 
 
 ## Operation
 
-After `enable` rises the bias starts, and a wake timer of 24 clk cycles runs with the core disarmed. When the timer ends the core is armed and `awake` rises. A rising EN that finds the core armed starts the ring from a held state; a pulse that rose before arming is ignored whole. When EN falls the ring freezes, even if an afterpulse raises EN again a fraction of a nanosecond later, the latches sample it, and the result is written 3.8 to 5.1 ns (ff_hot to ss_cold) later on the core's `wr` strobe. `ready` then rises two clk edges after the write. Pulse `ack` to clear `ready`; the core is armed again once `ready` has been low for one clk cycle and `ack` is released. Afterpulses and dark counts while a result waits are ignored.
+After `enable` rises the bias starts, and a wake timer of 24 clk cycles runs with the core disarmed. When the timer ends the core is armed and `awake` rises. A rising EN that finds the core armed starts the ring from a held state; a pulse that rose before arming is ignored whole. When EN falls the ring freezes, even if an afterpulse raises EN again a fraction of a nanosecond later, the latches sample it, and the result is written 4.4 to 6.1 ns (ff_hot to ss_cold) later on the core's `wr` strobe. `ready` then rises two clk edges after the write. Pulse `ack` to clear `ready`; the core is armed again once `ready` has been low for one clk cycle and `ack` is released. Afterpulses and dark counts while a result waits are ignored.
 
 While `enable` is low, writes are blocked, `ready` is cleared, EN is held low and a weak device holds the anode low. Codes above 1019 read as 1023 (overrange).
 
@@ -198,30 +200,30 @@ While `enable` is low, writes are blocked, `ready` is cleared, EN is held low an
 
 ## CPU time
 
-CI's run of commit 83931ec on a clean clone took 36.9 minutes of wall time and 267.4 CPU minutes on this machine (8 cores), which is still over the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (1.9 minutes, the flow being the longest), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 31.9 minutes and its three planted faults for 3.2 minutes. The ring hold-gate fault rebuilds the layout and reruns the 20 density samples, and signoff runs them two at a time. The run before it, of 5d1c23a, had the same benches except that each density sample ran the model in one process, and took 35.2 minutes and 250.6 CPU minutes (29.5 minutes of rows and 3.9 of faults). The rows' work is the same in both runs, so the machine itself spreads the wall time by about 2 minutes. A later run of 216a6b8, whose changes are in the documents and in the file that the density bench writes for the plot, took 35.8 minutes and 260.0 CPU minutes. The run of cec1c9d, before the benches were tightened, took 43.8 minutes and 297.6 CPU minutes.
+`make test` on commit 14e21b6 (2026-12-22) took 25.4 minutes of wall time and 166.5 CPU minutes on this machine (8 cores), within the 35 minutes that CI aims at. It first built the layout, the model and the routed logic side by side (the flow took 46 s), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 21.9 minutes and its three planted faults for 2.8 minutes. The ring hold-gate fault rebuilds the layout and reruns `agreement`.
 
-The rows are bound by CPU. signoff runs eight benches at once, and `readback`, `agreement` and each density sample's model start processes of their own. A whole-circuit deck costs about 1.4 CPU seconds for each nanosecond in which the ring runs and about 8 s for each 100 ns in which only the clock ticks (a readback deck at tt, profiled by stopping the transient every 100 ns), and each one first spends about 50 s on the 600 ns wake. The locked rows' conversions therefore take most of the time: the readback's seven codes at three temperatures and three corners, the chain's 276 ns pulse and the INL's eight pulses. The benches keep their events as close as the circuit allows. Each result is acknowledged 5 ns after `ready` can rise at the slowest corner, block decks with long quiet spans cap the time step at 50 to 200 ps rather than at the print step, and signoff starts the benches in the order of the rows, with the project's corner rows for power first among its own.
+The rows are bound by CPU. signoff runs eight benches at once, and `readback`, `agreement` and each density sample's model start processes of their own. A whole-circuit deck costs about 1.4 CPU seconds for each nanosecond in which the ring runs and about 8 s for each 100 ns in which only the clock ticks (a readback deck at tt on an earlier drawing of the core, profiled by stopping the transient every 100 ns), and each one first spends about 50 s on the 600 ns wake. The density run's 20 full-scale ring decks and the locked rows' conversions take most of the time: the readback's seven codes at three temperatures and three corners, the chain's 276 ns pulse and the INL's eight pulses. The benches keep their events as close as the circuit allows. Each result is acknowledged 5 ns after `ready` can rise at the slowest corner, block decks with long quiet spans cap the time step at 50 to 200 ps rather than at the print step, and signoff starts the benches in the order of the rows, with the project's corner rows for power first among its own.
 
-The table gives the wall time of each bench in the run of 83931ec, from the first to the last file of its run folder. More processes than cores ran while `readback` ran (it and `agreement` start three decks each), so a bench's CPU time is often below its wall time. The whole-circuit benches carry the trim search (about 6 s).
+The table gives the wall time of each bench in the run of 14e21b6, from the first to the last file of its run folder. More processes than cores ran while `readback`, `agreement` and the density samples ran, so a bench's CPU time is often below its wall time. The whole-circuit benches carry the trim search (about 6 s).
 
 | Bench | tt (min) | ss_cold (min) | ff_hot (min) | Simulated |
 |---|---|---|---|---|
-| chain | 15.1 | 14.6 | 20.5 | 102 us with the clock paused for 100 us |
-| inl | 14.5 | 11.9 | 17.5 | 0.5 us of quench slope, then 1.61 us with eight pulses |
-| readback | 13.2 | 12.3 | 15.9 | three decks of 1.47 us, at -20, 27 and 85 C, side by side |
-| wake | 7.9 | 7.4 | 10.5 | 1.72 us; at ff_hot with every node saved for the device ratings |
-| agreement | 5.9 | | | 0.84 us of the macro for the model's parameters beside two whole-circuit decks of 0.97 and 0.86 us |
-| power | 3.2 | 3.5 | 4.6 | 0.7 us |
-| powerdown | 4.1 | 3.8 | 2.4 | 2.0 us, an operating point of the routed logic behind its switch, and at tt a 20 ns ramp of the switch |
-| core | 4.2 | 3.0 | 4.2 | core alone, 0.4 us, time step at most 100 ps |
-| flow | 2.9 | | | the stock OpenROAD flow, about 2 CPU minutes; `make flow` runs it once more before sign-off |
-| ring_tc | 2.8 | 2.6 | 2.7 | five runs of 20 ns, core alone |
-| jitter | 1.5 | 1.6 | 1.9 | core, quench and comparator, 80 ns and a noise analysis |
-| startup | 0.9 | 1.9 | 0.8 | bias alone, 12.5 us, time step at most 10 ns |
-| comparator, bias_loop, quench, comparator_loop | up to 1.2 | up to 1.1 | up to 0.9 | blocks alone |
-| dnl | 0.8 | 0.7 | 0.8 | 18.5 ns, each corner and 20 mismatch samples at tt, 14.7 minutes for the samples in all |
-| density | | | | 4.65 ns of the core alone and about 17,800 model conversions a sample in four runs side by side, 5.3 minutes for 20 samples in all |
-| widths | | | | 20 mismatch samples at tt, 1.8 minutes in all |
-| logic, reset | 0.1 | | | Icarus, about 3 s and under 0.1 s |
+| readback | 7.0 | 13.4 | 9.4 | three decks of 1.47 us, at -20, 27 and 85 C, side by side; at ss_cold one deck ran twice (see below) |
+| chain | 5.2 | 4.7 | 6.5 | 102 us with the clock paused for 100 us |
+| wake | 4.4 | 3.8 | 6.2 | 1.72 us; at ff_hot with every node saved for the device ratings |
+| inl | 4.1 | 3.6 | 4.9 | 0.5 us of quench slope, then 1.61 us with eight pulses |
+| agreement | 5.0 | | | five decks side by side: the macro without the logic for 0.84 and 0.94 us, and whole-circuit decks of 0.97, 0.86 and 0.90 us |
+| power | 2.2 | 2.1 | 2.8 | 0.7 us |
+| powerdown | 2.5 | 2.2 | 1.5 | 2.0 us, an operating point of the routed logic behind its switch, and at tt a 20 ns ramp of the switch |
+| core | 2.0 | 1.7 | 1.5 | core alone, 0.4 us, time step at most 100 ps |
+| flow | 1.8 | | | the stock OpenROAD flow, about 2 CPU minutes; `make flow` runs it once more before sign-off |
+| ring_tc | 0.9 | 0.9 | 0.9 | five runs of 20 ns, core alone |
+| jitter | 0.8 | 0.9 | 1.2 | core, quench and comparator, 80 ns and a noise analysis |
+| startup | 0.4 | 1.1 | 0.5 | bias alone, 12.5 us, time step at most 10 ns |
+| comparator, bias_loop, quench, comparator_loop | up to 0.4 | up to 0.4 | up to 0.4 | blocks alone |
+| dnl | 0.3 | 0.3 | 0.4 | 18.5 ns, each corner and 20 mismatch samples at tt, 7.9 minutes for the samples in all |
+| density | | | | the macro without the logic for 0.94 us, its ring running for 280 ns, and about 17,800 model conversions a sample in four runs side by side, 38.4 minutes for 20 samples in all |
+| widths | | | | 20 mismatch samples at tt, 0.2 minutes in all |
+| logic, reset | 0.0 | | | Icarus, about 3 s and under 0.1 s |
 
-On a free core a density sample takes about 15 s: 11 s of core deck and 3 s for the model's four runs, which together make about 5,500 conversions a second. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long. Each bench prints the count as `decks_rerun`, and none was rerun in this run. `make sim` took 4.2 minutes on one core in an earlier run, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
+A density sample took 1.4 to 3.0 minutes beside the other benches, almost all of it the 0.94 us deck; the model's four runs made 4,100 to 7,600 conversions a second. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long. Each bench prints the count as `decks_rerun`; in this run one readback deck at ss_cold was rerun. `make sim` took 2.0 minutes on one core, and `make model-run` runs well under a second once `make model` (30 s) has built the model.

@@ -21,4 +21,4 @@ Both: the gates of attempt 4, and a diode of its own for each line at about 21 u
 
 ## Runs
 
-The charge steps and attempts 1 to 3 are from decks of the macro without the logic on edited copies of the merged extraction, run by hand with `ngspice -b` at tt, ss_cold and ff_hot (anode held at 2.0 V through 1 kohm for 140 ns, released 540 or 940 ns after enable), and the power from the `power` deck run the same way at tt. The 2.45 LSB is from `signoff sim signoff/haapulsewidth.toml density --corner tt --samples 0` on the drawn core before the gates. Attempt 4 is from CI's run of 2dd342f. The figures with the fix are in the README, from the CI run that it names.
+The charge steps and attempts 1 to 3 are from decks of the macro without the logic on edited copies of the merged extraction, run by hand with `ngspice -b` at tt, ss_cold and ff_hot (anode held at 2.0 V through 1 kohm for 140 ns, released 540 or 940 ns after enable), and the power from the `power` deck run the same way at tt. The 2.45 LSB is from `signoff sim signoff/haapulsewidth.toml density --corner tt --samples 0` on the drawn core before the gates. Attempt 4 is from CI's run of 2dd342f. The figures with the fix are in the README, from the run that it names.
