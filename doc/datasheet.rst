@@ -111,8 +111,8 @@ biases at test, and read Vex through it at any temperature.
 Timing
 ------
 
-The figures are from the drawn core's extraction in the sign-off run of commit 14e21b6
-(``make test``; the ``core`` and ``wake`` benches), at tt, ss_cold and ff_hot.
+The figures are from the drawn core's extraction in CI's run of commit 34a1a95 (the
+``core`` and ``wake`` benches), at tt, ss_cold and ff_hot.
 
 ================================  =======  =======  =======  ====  ==========================
 Interval                          tt       ss_cold  ff_hot   Unit  Note
@@ -136,8 +136,8 @@ Every row of the specification is listed with its limit and the values over the 
 corners: tt (1.2 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -20 C, resistors and
 capacitors wcs) and ff_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). Min and Max are taken over
 the corners and, where the row has one, the fixed-seed mismatch run of 20 samples at
-tt, and Typ is tt. All values come from the sign-off run of commit 14e21b6 (``make
-test``, which ran ``signoff run signoff/haapulsewidth.toml``). In the Source column, *extracted* is the whole circuit
+tt, and Typ is tt. All values come from CI's run of commit 34a1a95 (``signoff run
+signoff/haapulsewidth.toml``). In the Source column, *extracted* is the whole circuit
 with the drawn core's extraction and the bias, quench sink and comparator from their
 transistor netlists, *schematic* is a block's transistor netlist alone, and *model* is
 the real-number model with parameters from extracted-core runs. Rows marked **not met**
@@ -204,9 +204,9 @@ stand open.
      - LSB
      - extracted (inl)
    * - code-density INL over the full scale, 20 mismatch samples
-     - 0.061
+     - 0.059
      -
-     - 0.108
+     - 0.109
      - within 1.5
      - LSB
      - model (density)
@@ -425,7 +425,7 @@ The design's own rows, from the same run:
      - schematic (bias_loop)
 
 The drawn core, signed off on its own by ``signoff run signoff/hpw_core.toml`` in the
-same run, passes DRC and LVS, measures 14,985 um2, and holds the spread of its eight
+same CI run, passes DRC and LVS, measures 14,985 um2, and holds the spread of its eight
 phase nodes' wiring capacitance to 0.77% and their largest coupling to 1.38% of a node
 (limits 2% each), with a DNL of 0.0071, 0.0820 and 0.0085 LSB at tt, ss_cold and ff_hot.
 
@@ -433,7 +433,7 @@ Plots
 -----
 
 The plots are drawn by ``make plots`` (``scripts/plots.tcl``) from the run folders of
-the sign-off run of commit 14e21b6, and the layout by ``make layout-png`` (``layout/plot.py``)
+CI's run of commit 34a1a95, and the layout by ``make layout-png`` (``layout/plot.py``)
 from the built GDS. They are generated files, so redraw them rather than editing them.
 
 .. figure:: code_vs_width.png

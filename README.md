@@ -21,7 +21,7 @@ Every block is transistors on IHP SG13G2. The core (hpw_core: the ring, its gati
 
 Figures not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from `make test` on commit 14e21b6 (2026-12-22), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
+The figures come from CI's run `.ci/run` of commit 34a1a95 on a clean clone (2026-12-22), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures come from `make test` on commit 14e21b6 (2026-12-22), which ran `sig
 | DNL of the phase intervals with the latches' offsets (LSB) | within 0.5 | 0.0071 | 0.0820 | 0.0085 | extracted | dnl |
 | DNL over 20 mismatch samples at tt (LSB) | within 0.5 | 0.062 (worst) | | | extracted | dnl |
 | INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.25 | 0.25 | 0.31 | extracted | inl |
-| code-density INL over the full scale, 20 mismatch samples at tt (LSB) | within 1.5 | 0.108 (worst) | | | model | density |
+| code-density INL over the full scale, 20 mismatch samples at tt (LSB) | within 1.5 | 0.109 (worst) | | | model | density |
 | model against transistors, code at 1.53 to 2.98 V and at 244 ns of EN (LSB) | within 1 at tt | 1 | | | model, extracted | agreement |
 | excess-bias readback at -20 and 85 C (mV) | at most 60 | 28.4 | 33.9 | 16.7 | extracted | readback |
 | wake-up to the first code (ns) | at most 1000 | 635 | 635 | 635 | extracted | wake |
@@ -87,7 +87,7 @@ The ring's period holds through a whole conversion. Its sinks and sources take t
 
 The ring's eight half-stages stand in one row with a dummy column at each end, the p halves on one side so that a linear gradient cancels; the eight phase tracks run as one bus with a grounded shield between every two tracks and at both edges; each latch hangs under its phase column; the flag logic, the freeze drivers and the write delay sit in the left column, with the bias row and the filters above them. Two bias rows hold the ring's diodes, the feeds of its two bias lines and the transmission gates that join each line to its diode while the ring is held. `run`, `runb` and `runc` drop beside the middle of the ring.
 
-The figures below come from the same run of 14e21b6.
+The figures below come from the same CI run of 34a1a95.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -103,7 +103,7 @@ The figures below come from the same run of 14e21b6.
 
 ## Real-number model
 
-`model/hpw_model.sv` is the macro's behaviour in SystemVerilog. The anode is a piecewise-linear real, carried as its value and slope since the last event, and `rtl/hpw_ctrl.sv` itself counts and decodes the model's ring. Every parameter can be set by a plus-argument (`+name=value`); the defaults are the extracted-core block runs of `agreement` at tt in the run of 14e21b6, with the eight stage delays set to their mean, 0.249 ns.
+`model/hpw_model.sv` is the macro's behaviour in SystemVerilog. The anode is a piecewise-linear real, carried as its value and slope since the last event, and `rtl/hpw_ctrl.sv` itself counts and decodes the model's ring. Every parameter can be set by a plus-argument (`+name=value`); the defaults are the extracted-core block runs of `agreement` at tt in CI's run of 34a1a95, with the eight stage delays set to their mean, 0.249 ns.
 
 | Part | Behaviour | Parameters |
 |---|---|---|
@@ -126,7 +126,7 @@ Two benches run the model under signoff:
 
 - `logic` (logic_bench): `tests/hpw_ctrl_bench.sv` in Icarus around the model. It freezes the model's ring in the middle of every fine phase, on both sides of every ph0 and ph2 crossing and inside their clock buffers' windows, at all fifteen carries into the high counter and at the overflow; it moves the clocks and the ph0 latch pair early for the downward correction, spreads the stage delays by up to 8%, lets the comparator's fall delay grow with the width, and runs overrange, afterpulses, ack and re-arm, enable dropped mid-pulse and the wake sequence. Each code is judged against the EN width walked over the model's own stage delays, never against a copy of the decode. It prints `failures` and `checks`.
 - `reset` (logic_reset): `tests/hpw_ctrl_reset.sv`, the RTL alone in Icarus, sampled at every clk edge and output change from the first reset edge through two wakes, fails on any unknown or floating output.
-- `flow` (logic_setup_slack, logic_hold_slack, logic_route_violations): `scripts/logic_flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`) with CORNERS slow and fast, a 5% derate, fill cells without decap and a clock tree within the Liberty fanout of 8, and prints the worst setup and hold slack over both corners and the detailed router's violations. `flow/hpw_ctrl.sdc` sets ck0 and ck2 at 1.39 ns, below the shortest ring period over the corners on the extracted core (1.402 ns, eight stage delays of `ring_tc` at ff_hot in the run of 14e21b6), ck2 a quarter period after ck0, clk at 50 MHz, and bounds the paths from the counter, the flag and the latch inputs into the result register by 1.94 ns: a done-to-write delay of 3.74 ns, below the shortest that `core` measures on the extracted core (4.36 ns at ff_hot in the same run), less 0.8 ns for the latches and 1.0 ns for a marginal Schmitt edge. The latch and Schmitt allowances are estimates, not measured. The crossings into clk are declared asynchronous. A synthesis hook lets ABC collapse the decode before mapping (design note 63). The placer spreads the cells evenly over the core, and each pin gets one access point in global and detailed routing, so the router needs four passes and the flow about two CPU minutes.
+- `flow` (logic_setup_slack, logic_hold_slack, logic_route_violations): `scripts/logic_flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`) with CORNERS slow and fast, a 5% derate, fill cells without decap and a clock tree within the Liberty fanout of 8, and prints the worst setup and hold slack over both corners and the detailed router's violations. `flow/hpw_ctrl.sdc` sets ck0 and ck2 at 1.39 ns, below the shortest ring period over the corners on the extracted core (1.402 ns, eight stage delays of `ring_tc` at ff_hot in CI's run of 34a1a95), ck2 a quarter period after ck0, clk at 50 MHz, and bounds the paths from the counter, the flag and the latch inputs into the result register by 1.94 ns: a done-to-write delay of 3.74 ns, below the shortest that `core` measures on the extracted core (4.36 ns at ff_hot in the same run), less 0.8 ns for the latches and 1.0 ns for a marginal Schmitt edge. The latch and Schmitt allowances are estimates, not measured. The crossings into clk are declared asynchronous. A synthesis hook lets ABC collapse the decode before mapping (design note 63). The placer spreads the cells evenly over the core, and each pin gets one access point in global and detailed routing, so the router needs four passes and the flow about two CPU minutes.
 
 `make flow` runs the same script into `build/flow` and leaves the routed netlist in `build/flow/hpw_ctrl.routed.v`, which `powerdown` reads for the logic's leakage: the sum of Liberty leakage over every routed cell with the larger of the fast and slow views, and at every corner an operating point of the routed netlist from the kit's SPICE cells behind its supply switch in power-down, of which the larger is taken.
 
@@ -138,12 +138,12 @@ This project needs `signoff`, the project's sign-off command, on PATH. Only a ru
 
 `signoff/haapulsewidth.toml` includes the locked limits in `signoff/haapulsewidth.limits.toml`, lists the four leaf blocks (hpw_bias, hpw_quench, hpw_comparator and the drawn hpw_core) and defines the benches. `signoff/hpw_core.toml` includes `signoff/hpw_core.limits.toml` and signs off the drawn core alone: DRC, LVS, extraction, core_dnl, the wire-load rows and a planted layout fault. The whole-circuit benches are command benches (`scripts/run_bench.tcl`): each first searches the bias trim code at 27 C, prints it as `trim_code`, and then runs its deck with that code.
 
-Four faults are planted, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug. All four were caught in the run above.
+Four faults are planted, each a patch in `tests/faults/` that signoff applies to a copy of the project and whose first lines say that it is a deliberate test bug. All four were caught in the CI run above.
 
 | Fault | Slip | Row it fails |
 |---|---|---|
 | `bias_pulldown_polarity.patch` | the power-down switch on the bias core's gate line takes en instead of enb, which holds the beta multiplier at zero current while enabled | bias_startup_current |
-| `ring_hold_gate.patch` | the four low-held phase nodes' hold devices on busy instead of holdn, in the ring's schematic and the layout; the stage delays spread from 104 to 445 ps in the run above and the devices go on pulling the frozen ring | model_agreement (model) |
+| `ring_hold_gate.patch` | the four low-held phase nodes' hold devices on busy instead of holdn, in the ring's schematic and the layout; the stage delays spread from 104 to 445 ps in the CI run above and the devices go on pulling the frozen ring | model_agreement (model) |
 | `logic_correction_direction.patch` | the one-count correction near a ph0 edge runs the wrong way | logic_bench |
 | `layout_shield_missing.patch` (hpw_core) | the phase bus loses its grounded shield between the ph3 and ph4 tracks | phase_wire_spread |
 
@@ -200,30 +200,30 @@ While `enable` is low, writes are blocked, `ready` is cleared, EN is held low an
 
 ## CPU time
 
-`make test` on commit 14e21b6 (2026-12-22) took 25.4 minutes of wall time and 166.5 CPU minutes on this machine (8 cores), within the 35 minutes that CI aims at. It first built the layout, the model and the routed logic side by side (the flow took 46 s), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 21.9 minutes and its three planted faults for 2.8 minutes. The ring hold-gate fault rebuilds the layout and reruns `agreement`.
+CI's run of commit 34a1a95 on a clean clone took 24.1 minutes of wall time and 158.7 CPU minutes on this machine (8 cores), within the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (the flow took 44 s), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 20.7 minutes and its three planted faults for 2.7 minutes. The ring hold-gate fault rebuilds the layout and reruns `agreement`.
 
 The rows are bound by CPU. signoff runs eight benches at once, and `readback`, `agreement` and each density sample's model start processes of their own. A whole-circuit deck costs about 1.4 CPU seconds for each nanosecond in which the ring runs and about 8 s for each 100 ns in which only the clock ticks (a readback deck at tt on an earlier drawing of the core, profiled by stopping the transient every 100 ns), and each one first spends about 50 s on the 600 ns wake. The density run's 20 full-scale ring decks and the locked rows' conversions take most of the time: the readback's seven codes at three temperatures and three corners, the chain's 276 ns pulse and the INL's eight pulses. The benches keep their events as close as the circuit allows. Each result is acknowledged 5 ns after `ready` can rise at the slowest corner, block decks with long quiet spans cap the time step at 50 to 200 ps rather than at the print step, and signoff starts the benches in the order of the rows, with the project's corner rows for power first among its own.
 
-The table gives the wall time of each bench in the run of 14e21b6, from the first to the last file of its run folder. More processes than cores ran while `readback`, `agreement` and the density samples ran, so a bench's CPU time is often below its wall time. The whole-circuit benches carry the trim search (about 6 s).
+The table gives the wall time of each bench in the same run, from the first to the last file of its run folder. More processes than cores ran while `readback`, `agreement` and the density samples ran, so a bench's CPU time is often below its wall time. The whole-circuit benches carry the trim search (about 6 s).
 
 | Bench | tt (min) | ss_cold (min) | ff_hot (min) | Simulated |
 |---|---|---|---|---|
-| readback | 7.0 | 13.4 | 9.4 | three decks of 1.47 us, at -20, 27 and 85 C, side by side; at ss_cold one deck ran twice (see below) |
-| chain | 5.2 | 4.7 | 6.5 | 102 us with the clock paused for 100 us |
-| wake | 4.4 | 3.8 | 6.2 | 1.72 us; at ff_hot with every node saved for the device ratings |
-| inl | 4.1 | 3.6 | 4.9 | 0.5 us of quench slope, then 1.61 us with eight pulses |
-| agreement | 5.0 | | | five decks side by side: the macro without the logic for 0.84 and 0.94 us, and whole-circuit decks of 0.97, 0.86 and 0.90 us |
-| power | 2.2 | 2.1 | 2.8 | 0.7 us |
-| powerdown | 2.5 | 2.2 | 1.5 | 2.0 us, an operating point of the routed logic behind its switch, and at tt a 20 ns ramp of the switch |
-| core | 2.0 | 1.7 | 1.5 | core alone, 0.4 us, time step at most 100 ps |
-| flow | 1.8 | | | the stock OpenROAD flow, about 2 CPU minutes; `make flow` runs it once more before sign-off |
-| ring_tc | 0.9 | 0.9 | 0.9 | five runs of 20 ns, core alone |
-| jitter | 0.8 | 0.9 | 1.2 | core, quench and comparator, 80 ns and a noise analysis |
-| startup | 0.4 | 1.1 | 0.5 | bias alone, 12.5 us, time step at most 10 ns |
+| readback | 6.8 | 12.4 | 8.3 | three decks of 1.47 us, at -20, 27 and 85 C, side by side; at ss_cold one deck ran twice (see below) |
+| chain | 5.2 | 4.8 | 6.4 | 102 us with the clock paused for 100 us |
+| wake | 4.2 | 3.6 | 5.6 | 1.72 us; at ff_hot with every node saved for the device ratings |
+| inl | 4.2 | 3.7 | 4.8 | 0.5 us of quench slope, then 1.61 us with eight pulses |
+| agreement | 3.9 | | | five decks side by side: the macro without the logic for 0.84 and 0.94 us, and whole-circuit decks of 0.97, 0.86 and 0.90 us |
+| power | 2.1 | 1.8 | 2.1 | 0.7 us |
+| powerdown | 2.1 | 2.0 | 1.4 | 2.0 us, an operating point of the routed logic behind its switch, and at tt a 20 ns ramp of the switch |
+| core | 1.6 | 1.1 | 1.4 | core alone, 0.4 us, time step at most 100 ps |
+| flow | 1.6 | | | the stock OpenROAD flow, about 2 CPU minutes; `make flow` runs it once more before sign-off |
+| ring_tc | 0.8 | 0.8 | 0.9 | five runs of 20 ns, core alone |
+| jitter | 0.9 | 0.9 | 1.2 | core, quench and comparator, 80 ns and a noise analysis |
+| startup | 0.6 | 1.5 | 0.6 | bias alone, 12.5 us, time step at most 10 ns |
 | comparator, bias_loop, quench, comparator_loop | up to 0.4 | up to 0.4 | up to 0.4 | blocks alone |
-| dnl | 0.3 | 0.3 | 0.4 | 18.5 ns, each corner and 20 mismatch samples at tt, 7.9 minutes for the samples in all |
-| density | | | | the macro without the logic for 0.94 us, its ring running for 280 ns, and about 17,800 model conversions a sample in four runs side by side, 38.4 minutes for 20 samples in all |
-| widths | | | | 20 mismatch samples at tt, 0.2 minutes in all |
+| dnl | 0.3 | 0.3 | 0.3 | 18.5 ns, each corner and 20 mismatch samples at tt, 6.1 minutes for the samples in all |
+| density | | | | the macro without the logic for 0.94 us, its ring running for 280 ns, and about 17,800 model conversions a sample in four runs side by side, 36.7 minutes for 20 samples in all |
+| widths | | | | 20 mismatch samples at tt, a few seconds each |
 | logic, reset | 0.0 | | | Icarus, about 3 s and under 0.1 s |
 
-A density sample took 1.4 to 3.0 minutes beside the other benches, almost all of it the 0.94 us deck; the model's four runs made 4,100 to 7,600 conversions a second. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long. Each bench prints the count as `decks_rerun`; in this run one readback deck at ss_cold was rerun. `make sim` took 2.0 minutes on one core, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
+A density sample took 1.4 to 3.2 minutes beside the other benches, almost all of it the 0.94 us deck; the model's four runs made 3,600 to 7,600 conversions a second. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long. Each bench prints the count as `decks_rerun`; in this run one readback deck at ss_cold was rerun. `make sim` took 2.0 minutes on one core on commit 14e21b6, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
