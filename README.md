@@ -50,7 +50,7 @@ The figures come from CI's run `.ci/run` of commit 34a1a95 on a clean clone (202
 | hv gate voltage (V) | at most 3.3 |  |  | 3.51 | extracted | wake |
 | hv drain-source voltage (V) | at most VDDH (3.6) |  |  | 3.76 | extracted | wake |
 | lv gate voltage (V) | at most 1.65 |  |  | 1.63 | extracted | wake |
-| lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.47 | extracted | wake |
+| lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.475 | extracted | wake |
 
 The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 276 ns pulse is overrange (code 1023) only where the stage delay is below 269 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 336 cells of the routed netlist, the larger of two figures: 0.238 uA from the fast and slow Liberty views, which assume the logic on VDD, and an operating point of the routed netlist built from the kit's SPICE cells behind its supply switch (0.012 uA at ff_hot). Before the switch, the logic on VDD leaked 2.32 uA at ff and 85 C (design notes 64 and 67).
 
@@ -77,7 +77,7 @@ The project's own rows:
 
 The rows that CI ends with as open are in `signoff/pending` with their figures and causes: the comparator's fold PMOS and the latches' outputs break the device ratings at ff_hot. The stretch row for the converting power at every corner is missed at ff_hot (1.24 mW against 0.9).
 
-The ring's period holds through a whole conversion. Its sinks and sources take their gates from two lines, `vbn` and `vbp`, each with a diode of its own fed from the bias current and a MIM filter; a transmission gate joins each line to its diode only while the ring is held, so the step of charge that the release puts on the lines stays on their filters and becomes part of the stage delay (design note 71). In the full-scale run of `agreement` at tt the period of the first ring periods is 0.997 of the period at the end of the conversion. The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
+The ring's period holds through a whole conversion. Its sinks and sources take their gates from two lines, `vbn` and `vbp`, each with a diode of its own fed from the bias current and a MIM filter; a transmission gate joins each line to its diode only while the ring is held, so the step of charge that the release puts on the lines stays on their filters and becomes part of the stage delay (design note 71). In the full-scale deck of `agreement` at tt (extracted core, CI's run of 34a1a95) the first ring periods are 0.997 of the period at the end of the conversion. The crossed corners of the specification's ranges are in `doc/crossed_corners.rst`.
 
 ## Drawn core
 
