@@ -88,16 +88,36 @@ vmc6 icmp6 c6 0
 vmr6 iring6 r6 0
 xload6 q6 c6 r6 0 loads
 
+* cases 7 to 11: releases after 10, 15, 20, 25 and 40 ns of power-down
+* Each settles with enable high from 1 us, then goes low at 6 us. Power-downs
+* this short leave the core's nodes half discharged at release.
+.subckt shortpd trim2 trim1 trim0 params: tlow=10n
+vh vddh 0 pwl(0 0 10n {vddh})
+vl vdd 0 pwl(0 0 10n {vdd})
+ven ens 0 pwl(0 0 {tlag} 0 {tlag+100p} {vdd} 6u {vdd} 6.0001u 0 {6u+tlow} 0 {6u+tlow+100p} {vdd})
+ren ens en 1k
+xdut en trim2 trim1 trim0 iq icmp iring vddh vdd 0 hpw_bias
+vmq iq q 0
+vmc icmp c 0
+vmr iring r 0
+xload q c r 0 loads
+.ends shortpd
+x7 trim2 trim1 trim0 shortpd tlow=10n
+x8 trim2 trim1 trim0 shortpd tlow=15n
+x9 trim2 trim1 trim0 shortpd tlow=20n
+x10 trim2 trim1 trim0 shortpd tlow=25n
+x11 trim2 trim1 trim0 shortpd tlow=40n
+
 * control
 .control
 set num_threads=1
-save i(vh5) i(vl5) v(xdut5.kick) i(vmq1) i(vmq2) i(vmq3) i(vmq4) i(vmq5) i(vmq6) i(vmc5) i(vmr5)
+save i(vh5) i(vl5) v(xdut5.kick) i(vmq1) i(vmq2) i(vmq3) i(vmq4) i(vmq5) i(vmq6) i(v.x7.vmq) i(v.x8.vmq) i(v.x9.vmq) i(v.x10.vmq) i(v.x11.vmq) i(vmc5) i(vmr5)
 tran 2n 12.5u 0 10n
 
 * find when each iq enters its 2% band for good
 * A case whose core settles before its last supply arrives counts as 0 ns.
-let settle = vector(6)
-let final = vector(6)
+let settle = vector(11)
+let final = vector(11)
 
 meas tran ifinal avg i(vmq1) from=12.2u to=12.5u
 let outside = abs(i(vmq1) - ifinal) gt (0.02 * ifinal)
@@ -158,6 +178,56 @@ let value = settle[5]
 echo "settle_short_power_down_ns = $&value"
 let value = final[5]
 echo "iq_short_power_down_ua = $&value"
+
+meas tran ifinal avg i(v.x7.vmq) from=12.2u to=12.5u
+let outside = abs(i(v.x7.vmq) - ifinal) gt (0.02 * ifinal)
+let late = (vecmax(time * outside) - 6010n) * 1e9
+let settle[6] = (late + abs(late)) / 2
+let final[6] = ifinal * 1e6
+let value = settle[6]
+echo "settle_power_down_10ns_ns = $&value"
+let value = final[6]
+echo "iq_power_down_10ns_ua = $&value"
+
+meas tran ifinal avg i(v.x8.vmq) from=12.2u to=12.5u
+let outside = abs(i(v.x8.vmq) - ifinal) gt (0.02 * ifinal)
+let late = (vecmax(time * outside) - 6015n) * 1e9
+let settle[7] = (late + abs(late)) / 2
+let final[7] = ifinal * 1e6
+let value = settle[7]
+echo "settle_power_down_15ns_ns = $&value"
+let value = final[7]
+echo "iq_power_down_15ns_ua = $&value"
+
+meas tran ifinal avg i(v.x9.vmq) from=12.2u to=12.5u
+let outside = abs(i(v.x9.vmq) - ifinal) gt (0.02 * ifinal)
+let late = (vecmax(time * outside) - 6020n) * 1e9
+let settle[8] = (late + abs(late)) / 2
+let final[8] = ifinal * 1e6
+let value = settle[8]
+echo "settle_power_down_20ns_ns = $&value"
+let value = final[8]
+echo "iq_power_down_20ns_ua = $&value"
+
+meas tran ifinal avg i(v.x10.vmq) from=12.2u to=12.5u
+let outside = abs(i(v.x10.vmq) - ifinal) gt (0.02 * ifinal)
+let late = (vecmax(time * outside) - 6025n) * 1e9
+let settle[9] = (late + abs(late)) / 2
+let final[9] = ifinal * 1e6
+let value = settle[9]
+echo "settle_power_down_25ns_ns = $&value"
+let value = final[9]
+echo "iq_power_down_25ns_ua = $&value"
+
+meas tran ifinal avg i(v.x11.vmq) from=12.2u to=12.5u
+let outside = abs(i(v.x11.vmq) - ifinal) gt (0.02 * ifinal)
+let late = (vecmax(time * outside) - 6040n) * 1e9
+let settle[10] = (late + abs(late)) / 2
+let final[10] = ifinal * 1e6
+let value = settle[10]
+echo "settle_power_down_40ns_ns = $&value"
+let value = final[10]
+echo "iq_power_down_40ns_ua = $&value"
 
 * report the worst case
 let worst = vecmax(settle)
