@@ -1,7 +1,9 @@
 hpw_bias start-up after supply ramps and power-down release
 
 * options
-.option method=gear reltol=1e-4
+* KLU factors the eleven copies' matrix in a tenth of the time the default
+* solver takes at ss_cold, with the same figures.
+.option method=gear reltol=1e-4 klu
 
 * parameters
 .param trim_code=3

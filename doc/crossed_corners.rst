@@ -46,7 +46,8 @@ Blocks
 ------
 
 Every figure below is from the schematic of the block, from the command above; the quench
-and widths rows were run again after the quench's cascode bias changed (design note 54).
+and widths rows were run again after the quench's cascode bias changed (design note 54),
+and the startup and bias_loop rows after the bias's start-up changed (design note 73).
 At ss_cold_high the quench bench printed a residue of 0.47 mV, which ``signoff sim`` did
 not take as a row value because it lies far below the 15 mV limit; the table gives the
 figure as the bench printed it, in mV. The
@@ -69,10 +70,10 @@ trim code is the one that the startup bench's own trim search picked at 27 C.
      - 2
    * - startup, settling (ns)
      - at most 1000
-     - 314
-     - 294
+     - 317
+     - 320
      - 336
-     - 324
+     - 349
    * - startup, bias current (uA)
      - at least 0.5
      - 4.99

@@ -98,7 +98,8 @@ Drop ``enable``. Writes are blocked, ``ready`` is cleared, EN is held low, and a
 device holds the anode low, so an avalanche in power-down is still quenched passively.
 The logic's supply is switched off and its outputs are clamped low, and when you raise
 ``enable`` again the logic is held in reset until its supply is up. Dropping ``enable``
-in the middle of a pulse gives no code.
+in the middle of a pulse gives no code. ``enable`` has no shortest low time: the bias
+restarts after a power-down of any length.
 
 Excess-bias readback
 ~~~~~~~~~~~~~~~~~~~~
@@ -245,7 +246,7 @@ stand open.
      - at most 0.9 at tt (every corner is a stretch row, missed at ff_hot)
      - mW
      - extracted (power)
-   * - bias start-up, worst supply ramp
+   * - bias start-up, worst supply ramp or enable release
      - 322
      - 322
      - 347

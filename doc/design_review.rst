@@ -397,3 +397,9 @@ there, each with the failing case.
      - serious
      - Both run the macro's ring over the full scale.
      - code_density_inl, model_agreement
+   * - 46
+     - After 10 to 25 ns of power-down the start-up latch was half set and its detector
+       charged; the bias restarted in 1684 ns at ss_cold (note 73).
+     - serious
+     - An lv PMOS sets the latch; an NMOS empties the detector.
+     - bias_startup_time

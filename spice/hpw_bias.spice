@@ -123,6 +123,11 @@ xpdvg vg enb vss vss sg13_hv_nmos w=1u l=0.5u
 xpdhold hold enb vss vss sg13_hv_nmos w=1u l=0.5u
 * Set the start-up latch in power-down itself, because after a short power-down
 * the weak xpset takes microseconds to lift kick and the core stays at zero.
-xpdkick kick en vdd vdd sg13_hv_pmos w=1u l=0.5u
+* An lv device sets kick's 100 fF within 3 ns even at 1.08 V and -20 C, before
+* vg has lost enough charge to stop the loop; an hv one needs about 40 ns.
+xpdkick kick en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Empty the detector in power-down, so that it reads the current after release
+* and not the charge left from before, which would clear the latch at once.
+xpddet det enb vss vss sg13_hv_nmos w=1u l=0.5u
 
 .ends hpw_bias
