@@ -112,7 +112,7 @@ biases at test, and read Vex through it at any temperature.
 Timing
 ------
 
-The figures are from the drawn core's extraction in CI's run of commit 34a1a95 (the
+The figures are from the drawn core's extraction in CI's run of commit 0c25e68 (the
 ``core`` and ``wake`` benches), at tt, ss_cold and ff_hot.
 
 ================================  =======  =======  =======  ====  ==========================
@@ -137,7 +137,7 @@ Every row of the specification is listed with its limit and the values over the 
 corners: tt (1.2 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -20 C, resistors and
 capacitors wcs) and ff_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). Min and Max are taken over
 the corners and, where the row has one, the fixed-seed mismatch run of 20 samples at
-tt, and Typ is tt. All values come from CI's run of commit 34a1a95 (``signoff run
+tt, and Typ is tt. All values come from CI's run of commit 0c25e68 (``signoff run
 signoff/haapulsewidth.toml``). In the Source column, *extracted* is the whole circuit
 with the drawn core's extraction and the bias, quench sink and comparator from their
 transistor netlists, *schematic* is a block's transistor netlist alone, and *model* is
@@ -158,7 +158,7 @@ stand open.
    * - code error against EN width over stage delay, 1.5, 2.25 and 3.0 V
      - 0.74
      - 0.74
-     - 0.96
+     - 0.91
      - at most 2
      - LSB
      - extracted (chain)
@@ -198,14 +198,14 @@ stand open.
      - LSB
      - extracted core (dnl)
    * - INL, 4 to 64 ns through the comparator, endpoint fit
-     - 0.25
+     - 0.24
      - 0.25
      - 0.31
      - within 1.0
      - LSB
      - extracted (inl)
    * - code-density INL over the full scale, 20 mismatch samples
-     - 0.059
+     - 0.063
      -
      - 0.109
      - within 1.5
@@ -247,9 +247,9 @@ stand open.
      - mW
      - extracted (power)
    * - bias start-up, worst supply ramp or enable release
-     - 322
-     - 322
-     - 347
+     - 334
+     - 334
+     - 363
      - at most 1000
      - ns
      - schematic (startup)
@@ -305,28 +305,28 @@ stand open.
    * - hv gate to source, drain or bulk
      -
      -
-     - 3.511
+     - 3.512
      - at most 3.3 at ff_hot, **not met**
      - V
      - extracted (wake)
    * - hv drain to source
      -
      -
-     - 3.761
+     - 3.762
      - at most VDDH (3.6) at ff_hot, **not met**
      - V
      - extracted (wake)
    * - lv gate to source, drain or bulk
      -
      -
-     - 1.626
+     - 1.628
      - at most 1.65 at ff_hot
      - V
      - extracted (wake)
    * - lv drain to source
      -
      -
-     - 1.475
+     - 1.462
      - at most VDD (1.32) at ff_hot, **not met**
      - V
      - extracted (wake)
@@ -372,7 +372,7 @@ The design's own rows, from the same run:
      - extracted (wake)
    * - 3.0 V code after a release with the anode at Vex, change
      - 0
-     - 0
+     - 1
      - 1
      - at most 2 LSB
      - extracted (wake)
@@ -434,7 +434,7 @@ Plots
 -----
 
 The plots are drawn by ``make plots`` (``scripts/plots.tcl``) from the run folders of
-CI's run of commit 34a1a95, and the layout by ``make layout-png`` (``layout/plot.py``)
+CI's run of commit 0c25e68, and the layout by ``make layout-png`` (``layout/plot.py``)
 from the built GDS. They are generated files, so redraw them rather than editing them.
 
 .. figure:: code_vs_width.png
@@ -466,9 +466,9 @@ Open rows and checks not run
 
 These rows are not met and stand in the project's pending list:
 
-- Device ratings at ff_hot: the comparator's fold PMOS hold 3.511 V across their gates
-  and 3.761 V from drain to source in power-down, and the latches' outputs and floating
-  stack nodes in the busy flop and the done latch reach 1.475 V from drain to source.
+- Device ratings at ff_hot: the comparator's fold PMOS hold 3.512 V across their gates
+  and 3.762 V from drain to source in power-down, and the latches' outputs and floating
+  stack nodes in the busy flop and the done latch reach 1.462 V from drain to source.
 
 The stretch row for the converting power at every corner is missed at ff_hot (1.24 mW
 against 0.9).

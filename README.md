@@ -21,25 +21,25 @@ Every block is transistors on IHP SG13G2. The core (hpw_core: the ring, its gati
 
 Figures not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures come from CI's run `.ci/run` of commit 34a1a95 on a clean clone (2026-12-22), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
+The figures come from CI's run `.ci/run` of commit 0c25e68 on a clean clone (2026-12-22), which ran `signoff run` on `signoff/haapulsewidth.toml` and `signoff/hpw_core.toml`. The Source column says what was simulated: "extracted" is the drawn core's extraction (Magic's netlist with parallel fingers merged, see Drawn core) with the other blocks from their schematics; "schematic" is the schematic alone; "model" is the real-number model with parameters from extracted-core runs (see Real-number model); "routed" is the placed and routed logic. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C, resistors and capacitors wcs) and ff_hot (1.32 V, 3.6 V, 85 C, bcs). Each whole-circuit bench picked its own trim code: 4 at tt, 6 at ss_cold, 1 at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| function: code error against EN width over stage delay (LSB) | at most 2 | 0.74 | 0.96 | 0.81 | extracted | chain |
+| function: code error against EN width over stage delay (LSB) | at most 2 | 0.74 | 0.91 | 0.81 | extracted | chain |
 | LSB, stage delay over ten periods (ps) | 240 to 260 at tt | 248.7 | 375.5 | 176.2 | extracted | chain |
 | EN width at 1.5 V (ns) | at least 8 | 10.50 | 10.86 | 10.49 | extracted | chain |
 | EN width at 3.0 V (ns) | at most 64 | 56.42 | 58.24 | 56.07 | extracted | chain |
 | width span (ns) | at least 40 | 45.9 | 47.4 | 45.6 | extracted | chain |
 | DNL of the phase intervals with the latches' offsets (LSB) | within 0.5 | 0.0071 | 0.0820 | 0.0085 | extracted | dnl |
 | DNL over 20 mismatch samples at tt (LSB) | within 0.5 | 0.062 (worst) | | | extracted | dnl |
-| INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.25 | 0.25 | 0.31 | extracted | inl |
+| INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.25 | 0.24 | 0.31 | extracted | inl |
 | code-density INL over the full scale, 20 mismatch samples at tt (LSB) | within 1.5 | 0.109 (worst) | | | model | density |
 | model against transistors, code at 1.53 to 2.98 V and at 244 ns of EN (LSB) | within 1 at tt | 1 | | | model, extracted | agreement |
 | excess-bias readback at -20 and 85 C (mV) | at most 60 | 28.4 | 33.9 | 16.7 | extracted | readback |
 | wake-up to the first code (ns) | at most 1000 | 635 | 635 | 635 | extracted | wake |
 | power-down current, both supplies (uA) | at most 1 at ff_hot | 0.302 | 0.286 | 0.753 | extracted, routed | powerdown |
 | analog power while converting (mW) | at most 0.9 at tt | 0.80 | 0.52 | 1.24 | extracted | power |
-| bias start-up, worst case (ns) | at most 1000 | 322 | 347 | 330 | schematic | startup |
+| bias start-up, worst case (ns) | at most 1000 | 334 | 363 | 339 | schematic | startup |
 | bias current after start-up (uA) | at least 0.5 | 4.98 | 4.86 | 4.98 | schematic | startup |
 | comparator jitter, estimate from .noise (LSB rms) | below 0.5 (stretch) | 0.13 | 0.06 | 0.24 | extracted core, schematic comparator | jitter |
 | logic bench failures around the model | 0 | 0 | | | model | logic |
@@ -50,7 +50,7 @@ The figures come from CI's run `.ci/run` of commit 34a1a95 on a clean clone (202
 | hv gate voltage (V) | at most 3.3 |  |  | 3.51 | extracted | wake |
 | hv drain-source voltage (V) | at most VDDH (3.6) |  |  | 3.76 | extracted | wake |
 | lv gate voltage (V) | at most 1.65 |  |  | 1.63 | extracted | wake |
-| lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.475 | extracted | wake |
+| lv drain-source voltage (V) | at most VDD (1.32) |  |  | 1.462 | extracted | wake |
 
 The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 276 ns pulse is overrange (code 1023) only where the stage delay is below 269 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 336 cells of the routed netlist, the larger of two figures: 0.238 uA from the fast and slow Liberty views, which assume the logic on VDD, and an operating point of the routed netlist built from the kit's SPICE cells behind its supply switch (0.012 uA at ff_hot). Before the switch, the logic on VDD leaked 2.32 uA at ff and 85 C (design notes 64 and 67).
 
@@ -62,7 +62,7 @@ The project's own rows:
 | INL codes that are not the floor of the frozen ring phase | 0 | 0 | 0 | 0 | extracted | inl |
 | results during the wake timer or after enable drops mid-pulse | 0 | 0 | 0 | 0 | extracted | wake |
 | releases without awake | 0 | 0 | 0 | 0 | extracted | wake |
-| 3.0 V code after a release with the anode at Vex, change (LSB) | at most 2 | 0 | 0 | 1 | extracted | wake |
+| 3.0 V code after a release with the anode at Vex, change (LSB) | at most 2 | 0 | 1 | 1 | extracted | wake |
 | stage delay at a fixed 5 uA, -20 to 85 C (ppm/K) | at most 200 | 149 | 186 | 79 | extracted | ring_tc |
 | comparator edge-delay difference, change over -20 to 85 C (ns) | at most 0.3 | 0.069 | 0.230 | 0.049 | schematic | comparator |
 | comparator edge-delay difference, 4 ns against 64 ns pulses (ps) | at most 75 | 0.9 | 2.9 | 0.3 | schematic | comparator |
@@ -87,7 +87,7 @@ The ring's period holds through a whole conversion. Its sinks and sources take t
 
 The ring's eight half-stages stand in one row with a dummy column at each end, the p halves on one side so that a linear gradient cancels; the eight phase tracks run as one bus with a grounded shield between every two tracks and at both edges; each latch hangs under its phase column; the flag logic, the freeze drivers and the write delay sit in the left column, with the bias row and the filters above them. Two bias rows hold the ring's diodes, the feeds of its two bias lines and the transmission gates that join each line to its diode while the ring is held. `run`, `runb` and `runc` drop beside the middle of the ring.
 
-The figures below come from the same CI run of 34a1a95.
+The figures below come from the same CI run of 0c25e68.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -200,7 +200,7 @@ While `enable` is low, writes are blocked, `ready` is cleared, EN is held low an
 
 ## CPU time
 
-CI's run of commit 34a1a95 on a clean clone took 24.1 minutes of wall time and 158.7 CPU minutes on this machine (8 cores), within the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (the flow took 44 s), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 20.7 minutes and its three planted faults for 2.7 minutes. The ring hold-gate fault rebuilds the layout and reruns `agreement`.
+CI's run of commit 0c25e68 on a clean clone took 22.2 minutes of wall time and 161.4 CPU minutes on this machine (8 cores), within the 35 minutes that CI aims at. `make test` first built the layout, the model and the routed logic side by side (the flow took 48 s), while `signoff/hpw_core.toml` ran alongside (PASS). `signoff/haapulsewidth.toml` then simulated its rows for 19.0 minutes and its three planted faults for 2.5 minutes. The ring hold-gate fault rebuilds the layout and reruns `agreement`.
 
 The rows are bound by CPU. signoff runs eight benches at once, and `readback`, `agreement` and each density sample's model start processes of their own. A whole-circuit deck costs about 1.4 CPU seconds for each nanosecond in which the ring runs and about 8 s for each 100 ns in which only the clock ticks (a readback deck at tt on an earlier drawing of the core, profiled by stopping the transient every 100 ns), and each one first spends about 50 s on the 600 ns wake. The density run's 20 full-scale ring decks and the locked rows' conversions take most of the time: the readback's seven codes at three temperatures and three corners, the chain's 276 ns pulse and the INL's eight pulses. The benches keep their events as close as the circuit allows. Each result is acknowledged 5 ns after `ready` can rise at the slowest corner, block decks with long quiet spans cap the time step at 50 to 200 ps rather than at the print step, and signoff starts the benches in the order of the rows, with the project's corner rows for power first among its own.
 
@@ -208,22 +208,22 @@ The table gives the wall time of each bench in the same run, from the first to t
 
 | Bench | tt (min) | ss_cold (min) | ff_hot (min) | Simulated |
 |---|---|---|---|---|
-| readback | 6.8 | 12.4 | 8.3 | three decks of 1.47 us, at -20, 27 and 85 C, side by side; at ss_cold one deck ran twice (see below) |
-| chain | 5.2 | 4.8 | 6.4 | 102 us with the clock paused for 100 us |
-| wake | 4.2 | 3.6 | 5.6 | 1.72 us; at ff_hot with every node saved for the device ratings |
-| inl | 4.2 | 3.7 | 4.8 | 0.5 us of quench slope, then 1.61 us with eight pulses |
-| agreement | 3.9 | | | five decks side by side: the macro without the logic for 0.84 and 0.94 us, and whole-circuit decks of 0.97, 0.86 and 0.90 us |
-| power | 2.1 | 1.8 | 2.1 | 0.7 us |
-| powerdown | 2.1 | 2.0 | 1.4 | 2.0 us, an operating point of the routed logic behind its switch, and at tt a 20 ns ramp of the switch |
-| core | 1.6 | 1.1 | 1.4 | core alone, 0.4 us, time step at most 100 ps |
-| flow | 1.6 | | | the stock OpenROAD flow, about 2 CPU minutes; `make flow` runs it once more before sign-off |
-| ring_tc | 0.8 | 0.8 | 0.9 | five runs of 20 ns, core alone |
-| jitter | 0.9 | 0.9 | 1.2 | core, quench and comparator, 80 ns and a noise analysis |
-| startup | 0.6 | 1.5 | 0.6 | bias alone, 12.5 us, time step at most 10 ns |
+| readback | 7.3 | 6.9 | 9.6 | three decks of 1.47 us, at -20, 27 and 85 C, side by side |
+| chain | 5.1 | 4.6 | 6.1 | 102 us with the clock paused for 100 us |
+| wake | 4.6 | 4.2 | 5.8 | 1.72 us; at ff_hot with every node saved for the device ratings |
+| inl | 4.2 | 3.9 | 4.8 | 0.5 us of quench slope, then 1.61 us with eight pulses |
+| agreement | 4.5 | | | five decks side by side: the macro without the logic for 0.84 and 0.94 us, and whole-circuit decks of 0.97, 0.86 and 0.90 us |
+| power | 2.2 | 2.1 | 2.6 | 0.7 us |
+| powerdown | 2.3 | 2.3 | 1.3 | 2.0 us, an operating point of the routed logic behind its switch, and at tt a 20 ns ramp of the switch |
+| core | 2.2 | 1.6 | 1.9 | core alone, 0.4 us, time step at most 100 ps |
+| flow | 1.9 | | | the stock OpenROAD flow, about 2 CPU minutes; `make flow` runs it once more before sign-off |
+| ring_tc | 0.9 | 0.8 | 1.0 | five runs of 20 ns, core alone |
+| jitter | 0.8 | 1.0 | 1.5 | core, quench and comparator, 80 ns and a noise analysis |
+| startup | 1.0 | 1.0 | 1.0 | bias alone, eleven copies side by side in one deck with KLU, 12.5 us, time step at most 10 ns; about 0.5 CPU minutes with the trim search |
 | comparator, bias_loop, quench, comparator_loop | up to 0.4 | up to 0.4 | up to 0.4 | blocks alone |
-| dnl | 0.3 | 0.3 | 0.3 | 18.5 ns, each corner and 20 mismatch samples at tt, 6.1 minutes for the samples in all |
-| density | | | | the macro without the logic for 0.94 us, its ring running for 280 ns, and about 17,800 model conversions a sample in four runs side by side, 36.7 minutes for 20 samples in all |
+| dnl | 0.3 | 0.3 | 0.3 | 18.5 ns, each corner and 20 mismatch samples at tt, 6.0 minutes for the samples in all |
+| density | | | | the macro without the logic for 0.94 us, its ring running for 280 ns, and about 17,800 model conversions a sample in four runs side by side, 38.7 minutes for 20 samples in all |
 | widths | | | | 20 mismatch samples at tt, a few seconds each |
 | logic, reset | 0.0 | | | Icarus, about 3 s and under 0.1 s |
 
-A density sample took 1.4 to 3.2 minutes beside the other benches, almost all of it the 0.94 us deck; the model's four runs made 3,600 to 7,600 conversions a second. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long. Each bench prints the count as `decks_rerun`; in this run one readback deck at ss_cold was rerun. `make sim` took 2.0 minutes on one core on commit 14e21b6, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
+A density sample took 1.4 to 3.3 minutes beside the other benches, almost all of it the 0.94 us deck; the model's four runs made 3,600 to 7,200 conversions a second. A whole-circuit deck that stops with "Timestep too small" runs once more with ngspice's own time-step tolerance for XSPICE decks, which costs up to three times as long. Each bench prints the count as `decks_rerun`; in this run no deck was rerun. `make sim` took 2.0 minutes on one core on commit 14e21b6, and `make model-run` runs well under a second once `make model` (30 s) has built the model.
