@@ -467,8 +467,9 @@ Open rows and checks not run
 These rows are not met and stand in the project's pending list:
 
 - Device ratings at ff_hot: the comparator's fold PMOS hold 3.512 V across their gates
-  and 3.762 V from drain to source in power-down, and the latches' outputs and floating
-  stack nodes in the busy flop and the done latch reach 1.462 V from drain to source.
+  and 3.762 V from drain to source in power-down; the latches' outputs reach 1.462 V from
+  drain to source, and floating stack nodes in the busy flop and the done latch up to
+  1.42 V.
 
 The stretch row for the converting power at every corner is missed at ff_hot (1.24 mW
 against 0.9).

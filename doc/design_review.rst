@@ -72,12 +72,13 @@ the README, from the CI run that it names. A row name is a row of
      - serious
      - Fill cells without decap; logic leakage summed over the routed netlist with the
        larger of the fast and slow views.
-     - not built yet: the logic flow (pending)
+     - power_down_current (``powerdown``); ``flow`` places fill without decap
    * - 9
      - The shortest ring period at ff_hot can be 1.49 ns, below the planned 1.6 ns.
      - minor
-     - The SDC takes the measured shortest period with 3 sigma margin; registered carry.
-     - ``ring_tc`` prints period_min_ns; the flow's slack rows are pending
+     - The SDC sets the ring clocks at 1.39 ns, below the shortest period measured over the
+       corners (1.402 ns); registered carry.
+     - ``ring_tc`` prints period_min_ns; logic_setup_slack and logic_hold_slack (``flow``)
    * - 10
      - Counter and flag on complementary phases leave both clocks mid-rail at one freeze.
      - minor
@@ -118,7 +119,8 @@ the README, from the CI run that it names. A row name is a row of
      - The write strobe ``wr`` comes at least 3 ns after ``done``; the flow must constrain
        every counter, flag and latch path to the result register by the shortest
        done-to-write delay measured at each corner, less the latch and Schmitt delays.
-     - ``core`` prints done_to_wr_ns; the constraint waits for the logic flow (pending)
+     - done_to_write (``core``); the flow bounds those paths by 1.94 ns
+       (logic_setup_slack)
    * - 17
      - An avalanche during wake-up arms nothing but sets ``full``, so ``awake`` never rises.
      - serious
@@ -252,9 +254,9 @@ the entry names and in the README's results, with the runs that made them.
      - The kit has no Liberty view at ff and 85 C, so the logic's power-down leakage from
        the fast (-40 C) and slow (125 C) views does not bound ff_hot.
      - minor
-     - Not built yet: the routed netlist's cells simulated from the kit's SPICE at ff_hot
-       come with the logic flow.
-     - pending (logic_flow)
+     - An operating point of the routed netlist from the kit's SPICE cells, behind the
+       logic's supply switch, at every corner; the larger of it and the Liberty sum counts.
+     - power_down_current (``powerdown``)
 
 Drawn core in the whole circuit
 -------------------------------
