@@ -49,7 +49,7 @@ VREF            input      1.1 V        comparator threshold, from the chip
 clk             input      VDD          50 MHz system clock for the wake sequence and ready
 rst_n           input      VDD          asynchronous reset, active low
 enable          input      VDD          1 wakes the macro, 0 powers it down
-trim[2:0]       input      VDD          bias resistor trim, set once at test
+trim[2:0]       input      VDD          bias trim, set once at 27 C (see Trim)
 ack             input      VDD          clears ready and re-arms the converter
 awake           output     VDD          the wake sequence is done
 ready           output     VDD          a new code is held, synchronous to clk
@@ -59,13 +59,36 @@ code[9:0]       output     VDD          period count and fine phase, 1023 at ove
 Operation
 ---------
 
+Power-up
+~~~~~~~~
+
+Raise ``enable``, and release ``rst_n``, only once VDD and VDDH are within their
+ranges. The wake timer counts clk cycles and does not watch the supplies, so an
+``enable`` held high through a slow supply ramp can arm the converter before the
+comparator's bias is up, and a code can then be written with no avalanche.
+
+Trim
+~~~~
+
+Set ``trim[2:0]`` once for each part, at 27 C, to the code whose bias current is
+nearest 5 uA. Code 0 gives the lowest current, and each step raises it by 5 to 8%.
+In simulation that code is 4 at tt, 6 at ss_cold and 1 at ff_hot, and the whole-circuit
+figures in this datasheet were taken with it. The EN widths scale inversely with the
+bias current, so the width rows hold only with that code. For example, two codes lower
+at ss_cold would stretch the 3.0 V width to about 67 ns, past its 64 ns limit (scaled
+from the figures here, not simulated).
+
 Wake-up
 ~~~~~~~
 
 Raise ``enable`` with ``rst_n`` high. The bias starts, and a wake timer of 24 clk
 cycles runs with the converter disarmed, so the bias and the quench sink settle before
 the first avalanche is taken. When the timer ends and EN is low, the converter is armed
-and ``awake`` rises. An avalanche during the timer gives no code.
+and ``awake`` rises. An avalanche during the timer gives no code. The first code after
+a release is valid at every corner. A 3.0 V avalanche 1 ns after arming reads 226, 153
+and 317 at tt, ss_cold and ff_hot (``wake``), and the same avalanche 1.1 us after
+enable, as the chain's third conversion, reads 226, 154 and 317 (``chain``, both on
+the extracted core in CI's run of commit 7205271).
 
 Conversion
 ~~~~~~~~~~
@@ -197,7 +220,8 @@ stand open.
      - within 0.5 (0.3 stretch)
      - LSB
      - extracted core (dnl)
-   * - INL, 4 to 64 ns through the comparator, endpoint fit
+   * - INL, 4 to 64 ns pulses of one height (1.2 V) through the comparator,
+       endpoint fit
      - 0.24
      - 0.25
      - 0.31
@@ -394,7 +418,8 @@ The design's own rows, from the same run:
      - 0.049
      - at most 0.3 ns
      - schematic (comparator)
-   * - comparator edge-delay difference, 4 ns against 64 ns pulses
+   * - comparator edge-delay difference, 4 ns against 64 ns pulses of one height
+       (1.2 V)
      - 0.9
      - 2.9
      - 0.3
@@ -425,10 +450,22 @@ The design's own rows, from the same run:
      - at most 5%
      - schematic (bias_loop)
 
-The drawn core, signed off on its own by ``signoff run signoff/hpw_core.toml`` in the
-same CI run, passes DRC and LVS, measures 14,985 um2, and holds the spread of its eight
-phase nodes' wiring capacitance to 0.77% and their largest coupling to 1.38% of a node
-(limits 2% each), with a DNL of 0.0071, 0.0820 and 0.0085 LSB at tt, ss_cold and ff_hot.
+The INL row and the comparator's edge-delay difference between 4 ns and 64 ns pulses
+take pulses of one height, a flat top at 1.2 V that falls at the quench slope, so the
+comparator sees the same overdrive at every width. A pulse from the SPAD rises to Vex,
+which grows with the width, and the comparator's rise delay shortens as the overdrive
+grows: 1.146 ns at 0.4 V and 0.617 ns at 1.9 V at tt (the parameters that ``agreement``
+measures for the model, CI's run of commit 7205271). EN therefore loses about half a
+nanosecond more against the anode's time above VREF at 1.5 V than at 3.0 V, and the INL
+against the anode's pulse width is larger than these rows give. In the same run, the
+whole circuit's EN width (extracted, tt) departs by up to 0.23 ns (0.9 LSB) at 2.29 V
+from the straight line through its widths at 1.53 and 2.98 V.
+
+The drawn core, signed off on its own by ``signoff run signoff/hpw_core.toml`` in CI's
+run of commit 0c25e68, passes DRC and LVS, measures 14,985 um2, and holds the spread of
+its eight phase nodes' wiring capacitance to 0.77% and their largest coupling to 1.38%
+of a node (limits 2% each), with a DNL of 0.0071, 0.0820 and 0.0085 LSB at tt, ss_cold
+and ff_hot.
 
 Plots
 -----

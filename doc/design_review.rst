@@ -405,3 +405,10 @@ there, each with the failing case.
      - serious
      - An lv PMOS sets the latch; an NMOS empties the detector.
      - bias_startup_time
+   * - 47
+     - With ``enable`` and ``rst_n`` high through a slow supply ramp, the wake timer can arm
+       the converter before the comparator's bias is up, and a code can be written with no
+       avalanche.
+     - minor
+     - Raise both only once the supplies are in range (datasheet, Power-up).
+     - no bench; a rule of use

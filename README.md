@@ -32,11 +32,11 @@ The figures come from CI's run `.ci/run` of commit 0c25e68 on a clean clone (202
 | width span (ns) | at least 40 | 45.9 | 47.4 | 45.6 | extracted | chain |
 | DNL of the phase intervals with the latches' offsets (LSB) | within 0.5 | 0.0071 | 0.0820 | 0.0085 | extracted | dnl |
 | DNL over 20 mismatch samples at tt (LSB) | within 0.5 | 0.062 (worst) | | | extracted | dnl |
-| INL, 4 to 64 ns through the comparator (LSB) | within 1.0 | 0.25 | 0.24 | 0.31 | extracted | inl |
+| INL, 4 to 64 ns pulses of one height (1.2 V) through the comparator (LSB) | within 1.0 | 0.25 | 0.24 | 0.31 | extracted | inl |
 | code-density INL over the full scale, 20 mismatch samples at tt (LSB) | within 1.5 | 0.109 (worst) | | | model | density |
 | model against transistors, code at 1.53 to 2.98 V and at 244 ns of EN (LSB) | within 1 at tt | 1 | | | model, extracted | agreement |
 | excess-bias readback at -20 and 85 C (mV) | at most 60 | 28.4 | 33.9 | 16.7 | extracted | readback |
-| wake-up to the first code (ns) | at most 1000 | 635 | 635 | 635 | extracted | wake |
+| wake-up to the first valid code (ns) | at most 1000 | 635 | 635 | 635 | extracted | wake |
 | power-down current, both supplies (uA) | at most 1 at ff_hot | 0.302 | 0.286 | 0.753 | extracted, routed | powerdown |
 | analog power while converting (mW) | at most 0.9 at tt | 0.80 | 0.52 | 1.24 | extracted | power |
 | bias start-up, worst case (ns) | at most 1000 | 334 | 363 | 339 | schematic | startup |
@@ -54,6 +54,8 @@ The figures come from CI's run `.ci/run` of commit 0c25e68 on a clean clone (202
 
 The 1.5 V width rows take the chain's avalanche at re-arming, which has no afterpulses; the first 1.5 V avalanche is followed by afterpulses, and at ss_cold its EN is still high at the first of them and runs on to 37.3 ns (the code of that conversion is still judged against that EN). The LSB follows the ring's process corner at a fixed bias current, so the code gain differs between corners; the readback line is fitted for each corner, and a 276 ns pulse is overrange (code 1023) only where the stage delay is below 269 ps. The power-down current is the analog blocks from a transient plus the logic's leakage over the 336 cells of the routed netlist, the larger of two figures: 0.238 uA from the fast and slow Liberty views, which assume the logic on VDD, and an operating point of the routed netlist built from the kit's SPICE cells behind its supply switch (0.012 uA at ff_hot). Before the switch, the logic on VDD leaked 2.32 uA at ff and 85 C (design notes 64 and 67).
 
+CI's run of 7205271 gave the same figures, and the next two statements are read from its run folders. The first code after a release is valid: the wake bench's first 3.0 V code reads 226, 153 and 317 at tt, ss_cold and ff_hot, and the chain's 3.0 V conversion 1.1 us after enable reads 226, 154 and 317. The INL and edge-delay rows take pulses of one height, whereas a SPAD's pulse rises to Vex, and the comparator's rise delay falls as Vex grows; in `agreement` the whole circuit's EN width at tt bends by up to 0.23 ns (0.9 LSB) from the straight line through its widths at 1.53 and 2.98 V.
+
 The project's own rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
@@ -65,7 +67,7 @@ The project's own rows:
 | 3.0 V code after a release with the anode at Vex, change (LSB) | at most 2 | 0 | 1 | 1 | extracted | wake |
 | stage delay at a fixed 5 uA, -20 to 85 C (ppm/K) | at most 200 | 149 | 186 | 79 | extracted | ring_tc |
 | comparator edge-delay difference, change over -20 to 85 C (ns) | at most 0.3 | 0.069 | 0.230 | 0.049 | schematic | comparator |
-| comparator edge-delay difference, 4 ns against 64 ns pulses (ps) | at most 75 | 0.9 | 2.9 | 0.3 | schematic | comparator |
+| comparator edge-delay difference, 4 ns against 64 ns pulses of one height (1.2 V) (ps) | at most 75 | 0.9 | 2.9 | 0.3 | schematic | comparator |
 | anode ramp fit residue (mV) | at most 15 | 1.92 | 2.25 | 1.94 | schematic | quench |
 | comparator loop, smallest phase margin (degrees) | at least 45 | 74.8 | 72.9 | 76.6 | schematic | comparator_loop |
 | bias loop gain margin (dB) | at least 6 | 8.28 | 7.88 | 8.62 | schematic | bias_loop |
@@ -171,13 +173,15 @@ The first installs the Debian packages the project uses and checks for ngspice, 
 | clk | input | VDD | 50 MHz system clock for the wake sequence and `ready` |
 | rst_n | input | VDD | asynchronous reset |
 | enable | input | VDD | 1 wakes the macro, 0 powers it down |
-| trim[2:0] | input | VDD | bias resistor trim, set at test |
+| trim[2:0] | input | VDD | bias resistor trim, set once at 27 C to the code whose bias current is nearest 5 uA |
 | ack | input | VDD | clears `ready` and re-arms the core |
 | awake | output | VDD | wake sequence done |
 | ready | output | VDD | a new code is held, synchronous to clk |
 | code[9:0] | output | VDD | 7-bit count and 3-bit fine phase, 1023 at overrange |
 
 ## Operation
+
+Set `trim[2:0]` once for each part at 27 C, to the code whose bias current is nearest 5 uA (4 at tt, 6 at ss_cold and 1 at ff_hot in simulation); the EN widths scale inversely with that current, so the width rows hold only with that code. Raise `enable`, and release `rst_n`, only once VDD and VDDH are within their ranges, because the wake timer counts clk cycles and does not watch the supplies.
 
 After `enable` rises the bias starts, and a wake timer of 24 clk cycles runs with the core disarmed. When the timer ends the core is armed and `awake` rises. A rising EN that finds the core armed starts the ring from a held state; a pulse that rose before arming is ignored whole. When EN falls the ring freezes, even if an afterpulse raises EN again a fraction of a nanosecond later, the latches sample it, and the result is written 4.4 to 6.1 ns (ff_hot to ss_cold) later on the core's `wr` strobe. `ready` then rises two clk edges after the write. Pulse `ack` to clear `ready`; the core is armed again once `ready` has been low for one clk cycle and `ack` is released. Afterpulses and dark counts while a result waits are ignored.
 
