@@ -70,13 +70,14 @@ comparator's bias is up, and a code can then be written with no avalanche.
 Trim
 ~~~~
 
-Set ``trim[2:0]`` once for each part, at 27 C, to the code whose bias current is
-nearest 5 uA. Code 0 gives the lowest current, and each step raises it by 5 to 8%.
-In simulation that code is 4 at tt, 6 at ss_cold and 1 at ff_hot, and the whole-circuit
-figures in this datasheet were taken with it. The EN widths scale inversely with the
-bias current, so the width rows hold only with that code. For example, two codes lower
-at ss_cold would stretch the 3.0 V width to about 67 ns, past its 64 ns limit (scaled
-from the figures here, not simulated).
+Set ``trim[2:0]`` once for each part, at 27 C, to the code whose bias current is nearest
+5 uA. Code 0 gives the lowest current, and each step raises it by 5 to 8%. In the trim
+search of every whole-circuit bench (bias schematic, CI's run of commit 0c25e68) that
+code is 4 at tt, 6 at ss_cold and 1 at ff_hot, and the whole-circuit figures in this
+datasheet were taken with it. The EN widths scale inversely with the bias current, so
+the width rows hold only with that code. For example, two codes lower at ss_cold would
+stretch the 3.0 V width to about 67 ns, past its 64 ns limit (scaled from the figures
+here, not simulated).
 
 Wake-up
 ~~~~~~~
@@ -454,12 +455,13 @@ The INL row and the comparator's edge-delay difference between 4 ns and 64 ns pu
 take pulses of one height, a flat top at 1.2 V that falls at the quench slope, so the
 comparator sees the same overdrive at every width. A pulse from the SPAD rises to Vex,
 which grows with the width, and the comparator's rise delay shortens as the overdrive
-grows: 1.146 ns at 0.4 V and 0.617 ns at 1.9 V at tt (the parameters that ``agreement``
-measures for the model, CI's run of commit 7205271). EN therefore loses about half a
-nanosecond more against the anode's time above VREF at 1.5 V than at 3.0 V, and the INL
-against the anode's pulse width is larger than these rows give. In the same run, the
-whole circuit's EN width (extracted, tt) departs by up to 0.23 ns (0.9 LSB) at 2.29 V
-from the straight line through its widths at 1.53 and 2.98 V.
+grows: 1.146 ns at 0.4 V and 0.617 ns at 1.9 V at tt (the comparator's schematic in the
+macro, as ``agreement`` measures it for the model in CI's run of commit 7205271). EN
+therefore loses about half a nanosecond more against the anode's time above VREF at
+1.5 V than at 3.0 V, and the INL against the anode's pulse width is larger than these
+rows give. In the same run, the whole circuit's EN width (extracted, tt) departs by up
+to 0.23 ns (0.9 LSB) at 2.29 V from the straight line through its widths at 1.53 and
+2.98 V.
 
 The drawn core, signed off on its own by ``signoff run signoff/hpw_core.toml`` in CI's
 run of commit 0c25e68, passes DRC and LVS, measures 14,985 um2, and holds the spread of

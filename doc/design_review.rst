@@ -411,4 +411,4 @@ there, each with the failing case.
        avalanche.
      - minor
      - Raise both only once the supplies are in range (datasheet, Power-up).
-     - no bench; a rule of use
+     - no bench; a rule of use (note 74)

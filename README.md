@@ -181,7 +181,7 @@ The first installs the Debian packages the project uses and checks for ngspice, 
 
 ## Operation
 
-Set `trim[2:0]` once for each part at 27 C, to the code whose bias current is nearest 5 uA (4 at tt, 6 at ss_cold and 1 at ff_hot in simulation); the EN widths scale inversely with that current, so the width rows hold only with that code. Raise `enable`, and release `rst_n`, only once VDD and VDDH are within their ranges, because the wake timer counts clk cycles and does not watch the supplies.
+Set `trim[2:0]` once for each part at 27 C, to the code whose bias current is nearest 5 uA (4 at tt, 6 at ss_cold and 1 at ff_hot in the trim searches of the CI run above); the EN widths scale inversely with that current, so the width rows hold only with that code. Raise `enable`, and release `rst_n`, only once VDD and VDDH are within their ranges, because the wake timer counts clk cycles and does not watch the supplies.
 
 After `enable` rises the bias starts, and a wake timer of 24 clk cycles runs with the core disarmed. When the timer ends the core is armed and `awake` rises. A rising EN that finds the core armed starts the ring from a held state; a pulse that rose before arming is ignored whole. When EN falls the ring freezes, even if an afterpulse raises EN again a fraction of a nanosecond later, the latches sample it, and the result is written 4.4 to 6.1 ns (ff_hot to ss_cold) later on the core's `wr` strobe. `ready` then rises two clk edges after the write. Pulse `ack` to clear `ready`; the core is armed again once `ready` has been low for one clk cycle and `ack` is released. Afterpulses and dark counts while a result waits are ignored.
 
